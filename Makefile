@@ -2,7 +2,7 @@ CELLS := lkm_core lkm_servo lkm_mirror lkm_comp
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists test signoff check device function clean
+.PHONY: all netlists deps test signoff check device function blocks clean
 
 all: netlists
 
@@ -13,6 +13,9 @@ build/%.spice: cells/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.spice > $@
+
+deps:
+	python3 -m pip install -q --disable-pip-version-check numpy pytest matplotlib
 
 test: all
 	python3 -m pytest -q tests
@@ -27,8 +30,14 @@ check: test signoff
 device:
 	for corner in typical slow fast; do signoff sim signoff/lkmon.toml device --corner $$corner; done
 
+# block runs outside ci: copies, sense chain, well step, start-up at the least leaky point
+blocks: all
+	for bench in mirror chain wellstep coldstart; do \
+	  for corner in typical slow fast; do signoff sim benches/blocks.toml $$bench --corner $$corner; done; \
+	done
+
 # whole circuit over a leakage ramp at typical, with its plot
-function: all
+function: all deps
 	signoff sim signoff/lkmon.toml function --corner typical
 	python3 benches/plot_function.py build/signoff/lkmon.sim.function/spec/function/typical/function.txt doc/function_typical.png
 

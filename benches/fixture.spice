@@ -19,11 +19,12 @@ cloadlo flag_lo 0 10f
 .probe i(xdut:1)
 
 * replica of the core's leakage, fed by copies of the pins
-* 15 units of 2u, like the monitor, times 10000
-.param wmon=2u ngmon=1 nmon=15
+* the monitor's units of 2u, times 10000, drain at vdr = 5/12 of vdd
+.param wmon=2u ngmon=1 nmon=70
 erepsource repsource 0 vdd 0 1
 erepwell repwell 0 vnw 0 1
-vrep repdrain 0 {vdr}
+erepdrain repfeed 0 vdd 0 {5/12}
+vrep repdrain repfeed 0
 xrep repdrain repsource repsource repwell sg13_lv_pmos w={wmon} l=0.13u ng={ngmon} m={10000*nmon} mm_ok=0
 .save all @n.xrep.nsg13_lv_pmos[ids]
 

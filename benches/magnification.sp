@@ -1,22 +1,33 @@
 magnification of the monitor against the replica
 .include ../spice/lkm_top.spice
 .include fixture.spice
-.param iref=5n vdr=0.5
+.param iref=5n
 vsup vsup 0 {vdd}
 vwell wsrc 0 {vnw}
 ven ensrc 0 {vdd}
-* monitored: the channel of the monitor cascode, which carries what the monitor drains deliver to the mirror
-.save all @n.xdut.xcore.xmcm.nsg13_lv_pmos[ids]
+* monitored: the channel of the sense input, which carries all that the monitor cascode delivers to the mirror
+.save all @n.xdut.xmirror.xms.nsg13_hv_nmos[ids] @n.xdut.xcore.xmc1.nsg13_lv_pmos[ids] @n.xdut.xcore.xmc2.nsg13_lv_pmos[ids]
 
 .control
 * both ends of the iref range
+* ngspice falls back to a 10 us transient where its dc solver fails, which leaves a slow servo
+* unsettled, so a point whose pair is more than 5% out of balance ends the run without a value
 foreach reference 5n 5u
   alter iref dc = $reference
   op
-  let monitored = abs(@n.xdut.xcore.xmcm.nsg13_lv_pmos[ids])
+  let monitored = abs(@n.xdut.xmirror.xms.nsg13_hv_nmos[ids])
   let replica = abs(@n.xrep.nsg13_lv_pmos[ids])
   let ratio = monitored / (replica / 1000)
-  echo "ratio = $&ratio"
+  let balance = abs(@n.xdut.xcore.xmc1.nsg13_lv_pmos[ids]) / abs(@n.xdut.xcore.xmc2.nsg13_lv_pmos[ids])
+  echo "balance = $&balance"
+  let settled = abs(balance - 1) lt 0.05
+  set settled = $&settled
+  if $settled = 1
+    echo "ratio = $&ratio"
+  else
+    echo "the servo is not settled, so the ratio $&ratio is no figure"
+    quit 1
+  end
   let ratio_terminal = monitored / (i(vrep) / 1000)
   echo "ratio_terminal = $&ratio_terminal"
   let shown = $reference * 1e9
@@ -28,11 +39,13 @@ end
 
 * replica drain at 0 v, reported only
 alter iref dc = 5n
-alter vrep dc = 0
+alter @erepdrain[gain] = 0
 op
-let monitored = abs(@n.xdut.xcore.xmcm.nsg13_lv_pmos[ids])
+let monitored = abs(@n.xdut.xmirror.xms.nsg13_hv_nmos[ids])
 let replica = abs(@n.xrep.nsg13_lv_pmos[ids])
 let ratio_drain_zero = monitored / (replica / 1000)
+let balance = abs(@n.xdut.xcore.xmc1.nsg13_lv_pmos[ids]) / abs(@n.xdut.xcore.xmc2.nsg13_lv_pmos[ids])
+echo "balance = $&balance"
 echo "ratio_drain_zero = $&ratio_drain_zero"
 .endc
 .end

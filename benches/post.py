@@ -9,6 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import lkmon  # noqa: E402
 
 FLAGS = ("hi", "nom", "lo")
+
+# every ramp starts 400 us after enable, once the servo has started
+RAMP_START = 390e-6
 WINDOWS = {"hi": 1.3, "nom": 1.0, "lo": 0.75}
 
 
@@ -16,46 +19,49 @@ def table(name, names):
     return lkmon.read_table(os.path.join(os.environ["SIGNOFF_DIR"], name), names)
 
 
+def after(record, start):
+    kept = record["scale"] >= start
+    if not kept.any():
+        raise ValueError(f"the record ends before {start * 1e6:g} us")
+    return {name: values[kept] for name, values in record.items()}
+
+
 def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
 def ramp_trips(record, vdd):
-    """Each flag's trip from a ramp up and back down, as the mean of both in log."""
-    turn = int(numpy.argmax(record["leak"]))
-    up = {name: values[: turn + 1] for name, values in record.items()}
-    down = {name: values[turn:] for name, values in record.items()}
-    trips = {}
-    for flag in FLAGS:
-        rising = lkmon.trip_point(up["leak"], up[flag], vdd, +1)
-        falling = lkmon.trip_point(down["leak"], down[flag], vdd, -1)
-        trips[flag] = math.sqrt(rising * falling)
+    """Each flag's trip as the mean in log of its rising and falling trip, with the hysteresis shown."""
+    trips = lkmon.ramp_trips(record["leak"], {flag: record[flag] for flag in FLAGS}, vdd)
+    for flag, (rising, falling, _) in trips.items():
         show(f"{flag}_hysteresis_pct", 100 * (rising / falling - 1))
-    return trips
+    return {flag: mean for flag, (_, _, mean) in trips.items()}
 
 
 def trip():
-    record = table("trip.txt", ["leak", "target", *FLAGS, "vdd"])
+    record = after(table("trip.txt", ["leak", "target", *FLAGS, "vdd"]), RAMP_START)
     trips = ramp_trips(record, record["vdd"][0])
     for name, value in lkmon.trip_errors(trips["hi"], trips["nom"], trips["lo"], record["target"][0]).items():
         show(name, value)
 
 
 def settle():
-    sweep = table("settle_sweep.txt", ["leak", *FLAGS, "vdd"])
-    step = table("settle_step.txt", ["leak", *FLAGS, "vdd"])
+    sweep = after(table("settle_sweep.txt", ["leak", *FLAGS, "vdd"]), RAMP_START)
+    step = table("settle_step.txt", ["leak", *FLAGS, "vdd", "vg"])
     vdd = sweep["vdd"][0]
     trips = ramp_trips(sweep, vdd)
     time = step["scale"]
-    high = numpy.interp(100e-6, time, step["leak"])
-    low = numpy.interp(230e-6, time, step["leak"])
+    high = numpy.interp(490e-6, time, step["leak"])
+    low = numpy.interp(590e-6, time, step["leak"])
     for flag in FLAGS:
         show(f"{flag}_overdrive_up_pct", 100 * (high / trips[flag] - 1))
         show(f"{flag}_overdrive_down_pct", 100 * (1 - low / trips[flag]))
+    for moment in (399e-6, 499e-6, 599e-6):
+        show(f"vg_at_{moment * 1e6:.0f}us", numpy.interp(moment, time, step["vg"]))
 
     # every flag must move on both edges, so each is required in turn
     worst = 0
-    for start, end in ((40e-6, 140e-6), (140e-6, time[-1])):
+    for start, end in ((400e-6, 500e-6), (500e-6, time[-1])):
         inside = time <= end
         flags = {flag: step[flag][inside] for flag in FLAGS}
         for flag in FLAGS:
@@ -64,11 +70,17 @@ def settle():
 
 
 def function():
-    record = table("function.txt", ["leak", "target", *FLAGS, "vdd"])
-    target = record["target"][0]
-    flags = {flag: record[flag] for flag in FLAGS}
-    targets = {flag: WINDOWS[flag] * target for flag in FLAGS}
-    show("errors", lkmon.flag_errors(record["leak"], flags, targets, 0.35, vdd=record["vdd"][0]))
+    # the run at a 5 uA target is written only where the corner reaches it, and the deck says so
+    names = ["function.txt"]
+    if os.path.exists(os.path.join(os.environ["SIGNOFF_DIR"], "function_top.txt")):
+        names.append("function_top.txt")
+    for name in names:
+        record = after(table(name, ["leak", "target", *FLAGS, "vdd"]), RAMP_START)
+        target = record["target"][0]
+        flags = {flag: record[flag] for flag in FLAGS}
+        targets = {flag: WINDOWS[flag] * target for flag in FLAGS}
+        show("errors", lkmon.flag_errors(record["leak"], flags, targets, 0.35, vdd=record["vdd"][0]))
+        show("function_target_na", target * 1e9)
 
 
 def valid(prefix, start):
@@ -105,6 +117,22 @@ def ramp():
     show("valid_us", 1e6 * valid("ramp", supply_up))
 
 
+def wellstep():
+    record = table("wellstep.txt", ["monitored", "leak", "vg"])
+    time = record["scale"]
+    for name, start, stop in (("up", 400e-6, 600e-6), ("down", 600e-6, time[-1])):
+        show(f"within_3pct_{name}_us", 1e6 * lkmon.time_within(time, record["monitored"], start, stop, 0.03))
+
+
+def coldstart():
+    record = table("coldstart.txt", ["servo", "leak", "vg"])
+    time = record["scale"]
+    show("monitored_pa", 1e12 * record["servo"][-1])
+    show("magnification", record["servo"][-1] / record["leak"][-1])
+    show("vg_end", record["vg"][-1])
+    show("cold_start_us", 1e6 * lkmon.time_within(time, record["servo"], 10e-6, time[-1], 0.01))
+
+
 def slope():
     names = ["leak", "monitored"]
     traces = [table(f"slope_{vnw}.txt", names) for vnw in ("12", "15", "18")]
@@ -122,4 +150,4 @@ def slope():
 
 
 if __name__ == "__main__":
-    {"trip": trip, "settle": settle, "function": function, "startup": startup, "ramp": ramp, "slope": slope}[sys.argv[1]]()
+    {"trip": trip, "settle": settle, "function": function, "startup": startup, "ramp": ramp, "slope": slope, "wellstep": wellstep, "coldstart": coldstart}[sys.argv[1]]()

@@ -15,10 +15,10 @@ cirefpar iref 0 100f
 * the wiring of lkm_top with the loop opened at vg: the servo drives vgs, the pair and monitor take vgc
 xcore vdd vnw vgc vcas d1 d2 dm lkm_core
 xservo vdd 0 vnw en vgs vcas d1 d2 ifl lkm_servo
-xmirror vdd 0 en iref trim2 trim1 trim0 dm ifl nhi nnom nlo lkm_mirror
-xcomphi vdd 0 en nhi flag_hi lkm_comp
-xcompnom vdd 0 en nnom flag_nom lkm_comp
-xcomplo vdd 0 en nlo flag_lo lkm_comp
+xmirror vdd 0 en iref trim2 trim1 trim0 dm ifl nhi nnom nlo bhi bnom blo lkm_mirror
+xcomphi vdd 0 en nhi flag_hi bhi lkm_comp
+xcompnom vdd 0 en nnom flag_nom bnom lkm_comp
+xcomplo vdd 0 en nlo flag_lo blo lkm_comp
 cloadhi flag_hi 0 10f
 cloadnom flag_nom 0 10f
 cloadlo flag_lo 0 10f

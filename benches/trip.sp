@@ -1,29 +1,32 @@
 trip points of the three flags over a slow leakage ramp, up and back down
 .include ../spice/lkm_top.spice
 .include fixture.spice
-.param iref=5u vdr=0.5
+.param iref=5u
 vsup vsup 0 {vdd}
 vwell wsrc 0 dc {vnw} pwl(0 {vnw} 1 {vnw})
-ven ensrc 0 {vdd}
+* enabled at 2 us, so that every transient starts from the disabled state
+ven ensrc 0 dc 0 pwl(0 0 2u 0 2.1u {vdd})
+
+* target in the middle of the reach, ramp from half the 0.75x trip to 1.7 times the 1.3x trip
+.control
+set target = 0
+set lowfactor = 0.375
+set highfactor = 2.21
+.endc
+.include target.inc
 
 .control
-* vnw for 0.55x and 1.75x of a 4 na target, inside the reach of vnw at 27 c
-* iref stays at its top in the dc sweep, because a dc sweep cannot pass the fold of a schmitt stage
-dc vwell 1.8 1.2 -0.002
-let leak = abs(@n.xrep.nsg13_lv_pmos[ids]) / 1000
-meas dc vnwstart when leak=2.2n
-meas dc vnwstop when leak=7n
-set vnwstart = $&vnwstart
-set vnwstop = $&vnwstop
+if $feasible = 0
+  quit 1
+end
 
-* ramp up and back down, slow against the flag delay, so that the mean of both trips holds
-alter iref dc = 4n
+* 400 us for the servo to start, then up in 150 us and back, slow against the flag delay
+alter iref dc = $target
 alter vwell dc = $vnwstart
-alter @vwell[pwl] = [ 0 $vnwstart 10u $vnwstart 260u $vnwstop 270u $vnwstop 520u $vnwstart ]
-* ngspice stops with a too-small time step where a schmitt stage flips unless the step is held to 20 ns
-tran 1u 520u 0 20n
+alter @vwell[pwl] = [ 0 $vnwstart 400u $vnwstart 550u $vnwstop 560u $vnwstop 710u $vnwstart ]
+tran 0.2u 710u 0 50n
 let leak = abs(@n.xrep.nsg13_lv_pmos[ids]) / 1000
-let target = leak * 0 + 4n
+let target = leak * 0 + $target
 wrdata trip.txt leak target v(flag_hi) v(flag_nom) v(flag_lo) v(vdd)
 .endc
 .end

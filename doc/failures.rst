@@ -28,7 +28,7 @@ Trip points from a DC sweep
    A DC sweep of VNW stopped where a flag switched, because the Schmitt stage has no DC solution near its fold and ngspice cannot step across it. The trip, settle and supply testbenches take their trip points from slow ramps, up and back down, and every DC sweep of a search runs with IREF at 5 uA, where no flag switches.
 
 Servo sink at the slow corner
-   At the slow corner and 0 to 27 C the pair current is 10 to 50 pA, below the zero-bias current of the servo's long NMOS sink (about 200 pA at 27 C), because the kit's long NMOS has a low threshold. The sink then works as a resistor at a few millivolts, the amplifier's offset becomes a large share of its voltage, and the magnification rises to 1.4 to 3.2. This is open.
+   At the slow corner and 0 to 27 C the pair current is 10 to 50 pA, below the zero-bias current of the servo's long NMOS sink (about 200 pA at 27 C), because the kit's long NMOS has a low threshold. The sink then works as a resistor at a few millivolts, the amplifier's offset becomes a large share of its voltage, and the magnification rose to 1.4 to 3.2. The pair mirror and every NMOS that copies a current in the servo are now sg13_hv_nmos, whose worst zero-bias leakage at 100 C is under 0.5% of its smallest current, and the slow corner's magnification is 0.99 to 1.08 (core and servo block runs, schematic).
 
 Slow start-up
    With a 5.4 pF Miller capacitor the servo's unity gain at the typical corner and 0 C is 1.7 kHz, and start-up at the 0.55x point takes about 495 us against the 500 us row. A 1.35 pF capacitor gave a start-up of 184 us, but the phase margin at the fast corner, 100 C and VNW 1.2 V fell to -27 degrees, because the unity gain there is over 2 MHz and the second pole does not follow the leakage as far. The capacitor is back at 5.4 pF (46 degrees at that point, stability testbench, schematic). A faster start-up needs the second pole to scale with the leakage and is open.
@@ -38,3 +38,60 @@ Operating point of the whole circuit
 
 Trip ramp too short
    The trip testbench ramps a 4 nA target from 0.55x to 1.75x, up to 7 nA at 27 C. In 24 of 30 mismatch samples FLAG_HI did not rise before the ramp's top, so the trip rows have no value. The ramp must reach further, either with a lower target or with the temperature search of the other testbenches. This is open.
+
+Plain high-voltage sense diode
+   A diode-connected sg13_hv_nmos at W/L 133 needed 0.435 V at 5 nA (slow, 0 C) and about 0.44 V at 300 to 500 nA (slow, 100 C), and 0.46 V at 10 uA (fast, 100 C), against the 0.35 V that the monitor cascode leaves below vdr at VDD 1.08 V. The sense device's gate is now lifted above dm by a PMOS follower, which holds dm at 0.16 to 0.26 V at every corner and current (mirror block runs, schematic).
+
+Sense input without a floor
+   With the follower biased only from the monitored current, the sense stage had a second state with its gate at 0 V and dm floating. A floor from IREF into the gate removes it, and the copy's start-up at 5 nA fell from about 150 us to about 70 us.
+
+Narrow fingers of the high-voltage NMOS
+   The kit's sg13_hv_nmos has a lower threshold in 0.48 um fingers than in one 3.6 um finger, so a copy drawn as one wide finger carried 1/18 of its share. Every reference-side device now uses the same 0.48 um finger.
+
+Follower bias from the copy diode
+   Taking the follower's bias from the PMOS copy diode closed a positive loop of gain about 0.9, which gave 20 to 70% overshoot on a current step, growing with the capacitance at dm. The bias now comes from the slow cascode-bias node with a 150 fF MIM capacitor.
+
+Copy drain held by current injection
+   A narrow device injecting current to hold the copy's drain at dm gave 2 to 6% copy errors that changed with the corner, and a self-cascode gave +15% with its lower device in triode. A replica of the follower with its own sink now holds the copy's drain at dm.
+
+Copy cascode bias from a low-voltage PMOS diode
+   A low-voltage PMOS diode left the PMOS copies at 66 mV and gave +3.5% error. A high-voltage PMOS diode leaves about 0.2 V across them.
+
+Starved follower
+   When the replica follower's sink took more than half of the follower bias, the follower was starved and the sense loop collapsed at slow, 0 C. The sink is now half the sense current, and the replica is sized to the split.
+
+Thin-oxide servo inputs
+   A low-voltage PMOS input pair on d1 and d2 drew 1.2 to 1.5 pA of gate current against an 18 pA pair current at slow, 0 C, VNW 1.8 V, which put 1.5% between M1 and M2 and the magnification at 1.30. The inputs are now thick-oxide PMOS.
+
+Servo output near VDD
+   At slow, 100 C, VNW 1.8 V the servo holds vg only about 40 mV below VDD, where the output pull-up lost a quarter of its current and left 15 mV of offset on d2. A PMOS follower now sits between the amplifier's output and vg.
+
+Buffer of vdr
+   A low-voltage follower with almost no gate drive left the vdr amplifier's output device near the edge of saturation and put the replica cascode's source 7 to 30 mV high, and a thick-oxide follower ran out of headroom at VDD 1.08 V (62 mV low). A long, narrow low-voltage follower and a cascoded input pair hold it within 3.5 mV.
+
+Replica cascode starved by tunnelling
+   With a third of the pair current, the replica cascode carried 5.6 pA against 3 pA of gate tunnelling into vcas at slow, 0 C, VNW 1.8 V, so vd sat more than 20 mV high. The replica now carries the whole pair current.
+
+Junction dummies on vd2
+   Dummies with every terminal on vd2, added to balance its well capacitance, leaked like M2's drains, and the monitor read 50% high at slow, 100 C. The balance is now made with two-finger tunnelling dummies on vd1, and a junction device on vd1 stands for the monitor cascode's own junction.
+
+Enable transient of the servo
+   With EN low, d2 floated to 0.9 V, and at enable the loop pulled vg to 0.49 V, so 1.4 mA flowed through the monitor and start-up took 546 us. With EN low, d2 is now tied to d1 and the amplifier's output held high.
+
+Pole of the servo's output mirror
+   A 60 um by 1 um output mirror put about 1 pF on its gate, a pole near the crossover, and the margin at typical, 100 C fell to 2 degrees. The mirror is now short.
+
+Servo bias from the M1 side
+   Biasing the amplifier from copies of the M1 current fed vg back on itself through the follower's level shift with a local gain near one. A separate leakage leg of 50 units like M2 now makes the bias.
+
+Replica fed through a vcas cascode
+   Copying a current that flows through a cascode gated by vcas closed a positive loop at high frequency, and the vdr loop oscillated at 20 MHz at fast, 100 C. The bias leg's cascode now takes its gate from a divider tap.
+
+Monitor drain low at high well bias
+   With the monitor cascode scaled to the monitor, vdm sat 50 to 53 mV below vdr at slow, VNW 1.8 V, because MC1 then carries mostly the dummies' leakage. The monitor cascode is 24 um wide.
+
+Servo current with EN low
+   A leaky divider switch lifted its tap, and the vdr amplifier drew 10 nA at typical with EN low. The divider is now emptied by a thick-oxide NMOS with a 1 um switch.
+
+Well step settling
+   After a 2x well step at typical, 27 C around 3.5 to 7 nA, the monitored current takes 77 us (up) and 110 us (down) to come within 3%, against 11 and 8 us with vg held ideal. Balancing the well-facing capacitance of vd1 and vd2 changed nothing, because the bias leg dips during the step and moves the follower's level shift, and the d1 diode lags. Added capacitors on vg, vcas, the amplifier output and vd2 moved it by -5 to +12 us, a Miller capacitor at vg gave 48 and 53 us but oscillated at 20 MHz at fast, 100 C, VNW 1.2 V, and a servo without the follower gave 44 and 52 us but a slow-corner magnification of 1.16. This is open (core and servo block runs, schematic).

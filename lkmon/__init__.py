@@ -110,6 +110,32 @@ def trip_point(x, flag, vdd, direction):
     return found[0]
 
 
+def ramp_trips(leakage, flags, vdd):
+    """Each flag's rising and falling trip on a ramp that turns once, and their mean in log.
+
+    The ramp may go up then down or down then up; the rising trip is taken on the rising leg.
+    """
+    leakage = numpy.asarray(leakage, dtype=float)
+    _positive(leakage)
+    if leakage.size < 3:
+        raise ValueError("a ramp needs at least 3 points")
+    peak, valley = int(numpy.argmax(leakage)), int(numpy.argmin(leakage))
+    turn = peak if 0 < peak < leakage.size - 1 else valley
+    if not 0 < turn < leakage.size - 1:
+        raise ValueError("the ramp does not turn")
+    first, second = slice(0, turn + 1), slice(turn, None)
+    legs = (first, second) if turn == peak else (second, first)
+    trips = {}
+    for name, trace in flags.items():
+        trace = numpy.asarray(trace, dtype=float)
+        if trace.shape != leakage.shape:
+            raise ValueError(f"flag {name}: trace of wrong length")
+        rising = trip_point(leakage[legs[0]], trace[legs[0]], vdd, +1)
+        falling = trip_point(leakage[legs[1]], trace[legs[1]], vdd, -1)
+        trips[name] = (rising, falling, math.sqrt(rising * falling))
+    return trips
+
+
 def trip_errors(trip_hi, trip_nom, trip_lo, target):
     if target <= 0 or min(trip_hi, trip_nom, trip_lo) <= 0:
         raise ValueError("trips and target must be positive")
@@ -138,6 +164,33 @@ def settle_time(t, flags, t_step, vdd, required="nom"):
     if required not in moved:
         raise ValueError(f"flag {required} does not change after the step")
     return latest - t_step
+
+
+def time_within(t, y, t_start, t_stop, tolerance):
+    """Time from t_start until y stays within tolerance (a share) of its value at t_stop.
+
+    The trace must hold there over at least the last tenth of the window, or it has not settled.
+    """
+    t, y = numpy.asarray(t, dtype=float), numpy.asarray(y, dtype=float)
+    if t.shape != y.shape or t.size < 2 or not t[0] <= t_start < t_stop <= t[-1]:
+        raise ValueError("the window is not inside the record")
+    if not numpy.all(numpy.isfinite(y)):
+        raise ValueError("NaN in the trace")
+    inside = (t >= t_start) & (t <= t_stop)
+    final = float(numpy.interp(t_stop, t, y))
+    if final == 0:
+        raise ValueError("the final value is zero")
+    outside = numpy.abs(y[inside] / final - 1) > tolerance
+    if not outside.any():
+        return 0.0
+    times = t[inside]
+    last = numpy.nonzero(outside)[0][-1]
+    if last + 1 >= times.size:
+        raise ValueError("the trace ends outside the tolerance")
+    settled = times[last + 1]
+    if settled > t_stop - 0.1 * (t_stop - t_start):
+        raise ValueError("the trace has not settled by the last tenth of the window")
+    return float(settled - t_start)
 
 
 def mean_over(t, y, t_start, t_stop):

@@ -11,11 +11,11 @@ xcore VDD VNW vg vcas d1 d2 dm lkm_core
 xservo VDD VSS VNW EN vg vcas d1 d2 ifl lkm_servo
 
 * mirrors and windows
-xmirror VDD VSS EN IREF TRIM2 TRIM1 TRIM0 dm ifl nhi nnom nlo lkm_mirror
+xmirror VDD VSS EN IREF TRIM2 TRIM1 TRIM0 dm ifl nhi nnom nlo bhi bnom blo lkm_mirror
 
 * comparators
-xcomphi VDD VSS EN nhi FLAG_HI lkm_comp
-xcompnom VDD VSS EN nnom FLAG_NOM lkm_comp
-xcomplo VDD VSS EN nlo FLAG_LO lkm_comp
+xcomphi VDD VSS EN nhi FLAG_HI bhi lkm_comp
+xcompnom VDD VSS EN nnom FLAG_NOM bnom lkm_comp
+xcomplo VDD VSS EN nlo FLAG_LO blo lkm_comp
 
 .ends lkm_top

@@ -150,3 +150,52 @@ def test_flag_errors():
     assert lkmon.flag_errors(leak, swapped, targets, 0.35, vdd=1.2) > 50
     doubled = {name: numpy.where(leak > 2 * targets[name], 1.2, 0.0) for name in targets}
     assert lkmon.flag_errors(leak, doubled, targets, 0.35, vdd=1.2) > 0
+
+
+def hysteretic_flag(leakage, rising, falling, vdd=1.2):
+    state, trace = False, []
+    for value in leakage:
+        state = value > rising if not state else value > falling
+        trace.append(vdd if state else 0.0)
+    return numpy.array(trace)
+
+
+@pytest.mark.parametrize("up_first", [True, False])
+def test_ramp_trips_in_both_orders(up_first):
+    rise = numpy.logspace(numpy.log10(2e-9), numpy.log10(10e-9), 400)
+    leakage = numpy.concatenate([rise, rise[::-1]] if up_first else [rise[::-1], rise])
+    flags = {"nom": hysteretic_flag(leakage, 5.2e-9, 4.8e-9), "hi": hysteretic_flag(leakage, 6.6e-9, 6.4e-9)}
+    trips = lkmon.ramp_trips(leakage, flags, 1.2)
+    assert trips["nom"][0] == pytest.approx(5.2e-9, rel=0.01)
+    assert trips["nom"][1] == pytest.approx(4.8e-9, rel=0.01)
+    assert trips["nom"][2] == pytest.approx(numpy.sqrt(5.2e-9 * 4.8e-9), rel=0.01)
+    assert trips["hi"][2] == pytest.approx(6.5e-9, rel=0.01)
+
+
+def test_ramp_trips_refuses_a_missing_or_swapped_edge():
+    rise = numpy.logspace(numpy.log10(2e-9), numpy.log10(10e-9), 400)
+    leakage = numpy.concatenate([rise, rise[::-1]])
+    with pytest.raises(ValueError):
+        lkmon.ramp_trips(leakage, {"hi": hysteretic_flag(leakage, 20e-9, 19e-9)}, 1.2)
+    with pytest.raises(ValueError):
+        lkmon.ramp_trips(leakage, {"nom": 1.2 - hysteretic_flag(leakage, 5.2e-9, 4.8e-9)}, 1.2)
+    with pytest.raises(ValueError):
+        lkmon.ramp_trips(rise, {"nom": hysteretic_flag(rise, 5.2e-9, 4.8e-9)}, 1.2)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_time_within_an_exponential(sign):
+    t = numpy.linspace(0, 100e-6, 20001)
+    tau = 5e-6
+    y = 5e-9 * (1 + sign * numpy.exp(-numpy.clip(t - 10e-6, 0, None) / tau) * (t >= 10e-6))
+    expected = tau * numpy.log(1 / 0.03)
+    assert lkmon.time_within(t, y, 10e-6, 100e-6, 0.03) == pytest.approx(expected, rel=0.01)
+    assert lkmon.time_within(t, y, 10e-6, 100e-6, 0.06) == pytest.approx(tau * numpy.log(1 / 0.06), rel=0.01)
+
+
+def test_time_within_refuses_an_unsettled_or_short_record():
+    t = numpy.linspace(0, 10e-6, 101)
+    with pytest.raises(ValueError):
+        lkmon.time_within(t, numpy.where(t < 9.95e-6, 1.0, 2.0), 0, 10e-6, 0.03)
+    with pytest.raises(ValueError):
+        lkmon.time_within(t, t * 0 + 1, 5e-6, 20e-6, 0.03)

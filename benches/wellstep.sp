@@ -1,0 +1,33 @@
+monitored current after a 2x well step around 5 na, core and servo with their loads
+.include ../spice/lkm_top.spice
+.include fixture.spice
+.param iref=5u
+vsup vsup 0 {vdd}
+vwell wsrc 0 pwl(0 {vnw} 1u {vnw})
+* enabled at 2 us, so that every transient starts from the disabled state
+ven ensrc 0 dc 0 pwl(0 0 2u 0 2.1u {vdd})
+.save all @n.xdut.xmirror.xms.nsg13_hv_nmos[ids]
+
+* 3.54 na and 7.07 na, the settle step's ends
+.control
+set target = 5n
+set lowfactor = 0.7071
+set highfactor = 1.4142
+.endc
+.include target.inc
+
+.control
+if $feasible = 0
+  quit 1
+end
+
+* up at 400 us, down at 600 us, 100 ns edges
+alter iref dc = $target
+alter vwell dc = $vnwstart
+alter @vwell[pwl] = [ 0 $vnwstart 400u $vnwstart 400.1u $vnwstop 600u $vnwstop 600.1u $vnwstart 800u $vnwstart ]
+tran 0.1u 800u 0 50n
+let monitored = abs(@n.xdut.xmirror.xms.nsg13_hv_nmos[ids])
+let leak = abs(@n.xrep.nsg13_lv_pmos[ids]) / 1000
+wrdata wellstep.txt monitored leak v(xdut.vg)
+.endc
+.end
