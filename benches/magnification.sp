@@ -11,7 +11,7 @@ ven ensrc 0 {vdd}
 .control
 * both ends of the iref range
 * ngspice falls back to a 10 us transient where its dc solver fails, which leaves a slow servo
-* unsettled, so a point whose pair is more than 5% out of balance ends the run without a value
+* unsettled, so a point whose pair is more than 1% out of balance ends the run without a value
 foreach reference 5n 5u
   alter iref dc = $reference
   op
@@ -20,7 +20,7 @@ foreach reference 5n 5u
   let ratio = monitored / (replica / 1000)
   let balance = abs(@n.xdut.xcore.xmc1.nsg13_lv_pmos[ids]) / abs(@n.xdut.xcore.xmc2.nsg13_lv_pmos[ids])
   echo "balance = $&balance"
-  let settled = abs(balance - 1) lt 0.05
+  let settled = abs(balance - 1) lt 0.01
   set settled = $&settled
   if $settled = 1
     echo "ratio = $&ratio"

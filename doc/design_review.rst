@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by working concrete cases through it (headroom, range, stability and start-up at the worst corner, budgets and CPU time). A second review of the architecture added cases C1 to C3. The table keeps each failing case, its severity, the fix and the testbench or run that covers it. Status is as of the sign-off run named in the README.
+The architecture was reviewed before design work by working concrete cases through it (headroom, range, stability and start-up at the worst corner, budgets and CPU time). A second review of the architecture added cases C1 to C3. A review of the first cut and its sign-off run added findings F1 to F7, and a review of the revised architecture added R11 to R16. The table keeps each failing case, its severity, the fix and the testbench or run that covers it. Status is as of the sign-off run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -91,3 +91,81 @@ The architecture was reviewed before design work by working concrete cases throu
      - The slope testbench judges the worst local slope over any third of a decade as well as the whole fit, and prints the top of the span, which a row of the project's own holds to 5 uA.
      - slope row, slope_span row
      - built; open, no corner reaches 5 uA
+   * - F1
+     - Low-voltage NMOS at zero gate voltage leak more than the currents they mirror (8 um by 10 um: 149 pA at slow, 0 C, 38 nA at fast, 100 C), so the servo sink failed at the slow corner's pA pair current and the copies followed their drain voltages.
+     - serious
+     - Every NMOS that sets or copies a pair, monitored or reference current by its gate is an sg13_hv_nmos. The sense input's gate is lifted above dm by a PMOS follower, so dm stays at 0.16 to 0.26 V within the monitor cascode's headroom at VDD 1.08 V.
+     - mirror testbench (``make blocks``), magnification row at the slow corner
+     - fixed in the block runs: worst zero-bias leakage 0.41% (servo) and 0.99% (sense input, fast, 100 C, at 5 nA) of the smallest current; copies within 0.2% at 5 nA at 0 and 27 C; the whole-circuit figures are in the README
+   * - F2
+     - Comparator stages starved to picoamperes decided 20 to 50 us late on a 250 us ramp (21 to 61% apparent hysteresis), and FLAG_HI stayed low 100 us after a 9% overdrive.
+     - serious
+     - The comparator makes its stage bias from a current of IREF that the mirror sinks from its bias diode, so each stage runs at about one window. A class B clamp holds the node within about 20 mV of its threshold.
+     - trip testbench prints each flag's hysteresis, settle row at every corner, sense-chain testbench
+     - fixed in the block runs: 4% overdrive resolves in 1.4 to 3.0 us at a 5 nA target, Schmitt hysteresis under 0.51% of the trip; whole-circuit figures in the README
+   * - F3
+     - A magnification of 2.2e6 was read from a 100 us transient fallback before a pA servo had settled.
+     - serious
+     - The sign-off no longer sets a transient fallback. The magnification testbench ends the run without a value where M1 and M2 are more than 5% out of balance. Start-up at 0 C and VNW 1.8 V runs outside the sign-off.
+     - magnification row, ``coldstart`` testbench (``make blocks``)
+     - fixed; start-up at the least leaky point takes 1.66 ms at typical, 284 ms at slow and 72 us at fast (core and servo block runs)
+   * - F4
+     - No corner reached 5 uA monitored.
+     - serious
+     - The monitor is 70 units of 2 um, which monitors 9.78 uA at fast, 100 C, VNW 1.2 V. The 5 nA testbenches print the target that they reach.
+     - slope_span row, function at a 5 uA target
+     - fixed; see the README for the sign-off figures
+   * - F5
+     - The 5.4 pF Miller capacitor took 3600 um2 and start-up at typical 495 us.
+     - minor
+     - The servo amplifier is biased from a leakage leg of 50 units like M2 plus the IREF floor, and compensated by 0.34 pF.
+     - stability and start-up rows
+     - fixed in the block runs: phase margin at least 57.7 deg, start-up 342 us at worst; the servo's area fell from 5058 to 650 um2
+   * - F6
+     - CI took 34 minutes with every transient held to 20 ns.
+     - minor
+     - Transients from the disabled state, 50 ns step limit only where a comparator latch flips, shorter ramps.
+     - CI time in the README
+     - see the README
+   * - F7
+     - ``make function`` stopped for want of matplotlib on a new machine.
+     - minor
+     - ``make function`` depends on ``make deps``, which installs numpy, pytest and matplotlib.
+     - the README's main-job command
+     - fixed
+   * - R11
+     - With the fast corner topping at 5.5 uA, FLAG_HI never asserts at IREF above 4.2 uA.
+     - serious
+     - The monitor reaches 9.78 uA at fast, 100 C, VNW 1.2 V, and the sense input and copies carry 10 uA within 1.6%.
+     - slope_span row, function at a 5 uA target, mirror testbench
+     - fixed in the block runs; whole-circuit figures in the README
+   * - R12
+     - The magnification budget allowed 16% of systematic trip error at typical.
+     - serious
+     - vd within 15 mV of vdr and magnification within 0.94 to 1.06 at typical, 27 C.
+     - magnification row at typical
+     - fixed in the block runs: vd within -0.5 to +12.1 mV of vdr and magnification 0.988 to 0.992 at typical, 27 C
+   * - R13
+     - Three sense nodes and a growing overdrive made FLAG_LO fall at 17.7 to 19.8 us before any servo response.
+     - serious
+     - The sense path's time constants sum to 1.66 us at 5 nA (four-unit PMOS diode, follower-lifted sense input), and the comparator node's clamp keeps its charge near 0.5 fC.
+     - ``chain`` testbench (mirror and comparators, 7.07 to 3.54 nA at IREF 5 nA), settle row
+     - fixed for the mirror and comparators: FLAG_LO falls 7.3 us after the step at typical (``chain`` testbench, schematic); the servo's own well-step response is open (R14)
+   * - R14
+     - A 2x well step moves charge into vd1 and vd2 and holds the monitored current off by more than 3% for 13 us or longer.
+     - serious
+     - The well-facing capacitance of vd1 and vd2 is balanced by tunnelling dummies (84.30 and 84.14 fF at VNW 1.5 V).
+     - ``wellstep`` testbench, settle row
+     - open: within 3% after 77 us (up) and 110 us (down) at typical, limited by the servo's bias leg and not by the junctions (core and servo block runs)
+   * - R15
+     - The widened monitor cannot reach a 150 nA target at typical, 27 C.
+     - minor
+     - The supply row holds VNW at 1.2, 1.5 and 1.8 V; a comparator resting at its threshold is shown separately as ``idd_rest_ua`` at a reachable target.
+     - supply row
+     - built; see the README
+   * - R16
+     - A fixed cascode gate moved vd by about 94 mV between the corners.
+     - minor
+     - vdr is 5/12 of VDD, made by a divider and buffered into the source of a replica cascode that carries the pair current. The bench replica's drain is 5/12 of the IP's VDD pin.
+     - magnification testbench prints vd of each VNW device
+     - fixed in the block runs: vd within -45 to +20 mV of vdr at every corner

@@ -34,7 +34,7 @@ Slow start-up
    With a 5.4 pF Miller capacitor the servo's unity gain at the typical corner and 0 C is 1.7 kHz, and start-up at the 0.55x point takes about 495 us against the 500 us row. A 1.35 pF capacitor gave a start-up of 184 us, but the phase margin at the fast corner, 100 C and VNW 1.2 V fell to -27 degrees, because the unity gain there is over 2 MHz and the second pole does not follow the leakage as far. The capacitor is back at 5.4 pF (46 degrees at that point, stability testbench, schematic). A faster start-up needs the second pole to scale with the leakage and is open.
 
 Operating point of the whole circuit
-   ngspice often fails to find the operating point of the whole circuit: gmin and source stepping fail, and its transient fallback stopped where a Schmitt stage flips. Without the comparators it converges at every point tried. The runs now use gear integration, a pivot ratio of 1e-2, a 1e15 Ohm shunt at each node, gmin at 1e-13 and a transient fallback with 20 ns steps over 100 us, and each transient is held to 20 ns steps. Some operating points still fail, and the rows that they leave without a value are open.
+   ngspice often failed to find the operating point of the first cut: gmin and source stepping failed, and its transient fallback stopped where a Schmitt stage flipped. The first cut's runs used a pivot ratio of 1e-2, a 1e15 Ohm shunt at each node, gmin at 1e-13 and a 100 us transient fallback, which also gave unsettled figures. In the second cut every transient testbench starts from the disabled state (EN rises at 2 us) and runs its ramp after 400 us of start-up, so no transient depends on a DC solution of the enabled circuit. The second cut's comparators converge alone at every corner, but with the whole circuit at typical, 27 C, VNW 1.8 V and IREF 5 nA the DC solver still fails, which is open.
 
 Trip ramp too short
    The trip testbench ramps a 4 nA target from 0.55x to 1.75x, up to 7 nA at 27 C. In 24 of 30 mismatch samples FLAG_HI did not rise before the ramp's top, so the trip rows have no value. The ramp must reach further, either with a lower target or with the temperature search of the other testbenches. This is open.
@@ -95,3 +95,27 @@ Servo current with EN low
 
 Well step settling
    After a 2x well step at typical, 27 C around 3.5 to 7 nA, the monitored current takes 77 us (up) and 110 us (down) to come within 3%, against 11 and 8 us with vg held ideal. Balancing the well-facing capacitance of vd1 and vd2 changed nothing, because the bias leg dips during the step and moves the follower's level shift, and the d1 diode lags. Added capacitors on vg, vcas, the amplifier output and vd2 moved it by -5 to +12 us, a Miller capacitor at vg gave 48 and 53 us but oscillated at 20 MHz at fast, 100 C, VNW 1.2 V, and a servo without the follower gave 44 and 52 us but a slow-corner magnification of 1.16. This is open (core and servo block runs, schematic).
+
+Comparator clamp of thick-oxide devices
+   A thick-oxide PMOS clamp stopped conducting at 5 nA by body effect, so the node rose 0.27 V and the rising and falling trips on a ramp were 7% apart. A thick-oxide NMOS source clamp needed two thresholds, above 1.08 V at slow, 0 C. The clamp is now a stack of three minimum low-voltage NMOS and a long low-voltage PMOS with its well at VDD, at most 16.5 pA at a 5 nA decision and 100 C.
+
+Node capacitance of the comparator
+   Wide thick-oxide clamp and inverter inputs added about 50 fF of effective node capacitance through their gate-drain overlap. The inverter's input is now cascoded, and the clamp devices are minimum size.
+
+Clamps switched by the decision
+   Clamps switched over by the decision kicked the node at every switch-over, and within a pA-wide band neither state was stable, so the flag chattered. The class B clamp has no switch.
+
+Schmitt output resting part way
+   With its feedback through the output gate, the Schmitt stage could rest half way and draw 7.2 uA at the trip (fast, 100 C, 5 nA). A latch inverter biased from the comparator's own bias, and a small PMOS feedback, make it a latch, and the worst current at rest is now 3.5 times IREF.
+
+Hysteresis switch on the detector's source
+   Switching the Schmitt detector's width on its source side kicked the inverter's output against the decision, and the flag bounced. The switch is now on the drain side.
+
+Comparator ramp gap at 1%/us
+   At a 5 nA target the comparator's rising and falling trips on a 1%/us input ramp are 5.3 to 8.4% apart (0.1%/us: 1.2 to 1.7%), because it needs about 0.5 fC to switch, almost all through the coupling of the node and the inverter's output. Inverter bias 1.5 and 2 times gave no change, and halving the coupling devices gave 5.34% on an earlier version. The trip testbench ramps slowly enough and takes the mean of both trips. This is open.
+
+Transients stopped at a latch flip
+   With the second cut's comparators in the whole circuit, a function ramp stopped with a too-small time step at node vdd 28 to 30 us after enable, at typical (also with a 10 pF decoupling capacitor, reltol 1e-4 or trapezoidal integration). With a 50 ns maximum step the same ramp runs through, and the transient testbenches with comparators that switch hold the step to 50 ns. In the sign-off run of e9f2875, 16 of 30 trip samples, every settle run, the supply run and the fast start-up still stopped with a too-small time step at node vdd within a few microseconds of the enable edge, and the slow and fast function runs stopped in their ramps. This is open. On the typical settle run alone, which stops 35 ns after the enable edge, a truncation tolerance of 1 (trtol=1), reltol 1e-4 with abstol 1e-15, or a 20 ns step limit each let both transients run through, while a 100 pF decoupling capacitor at vdd, gmin 1e-15, a 10 ns step limit or a 2 us enable edge did not. None of them has been tried on the whole sign-off yet.
+
+Flags at enable
+   About 25 us after enable at a 9 nA target, all three flags rise for about 4 us and fall again, before the monitored current has reached its final value. The window side settles later than the copies, whose sense stage has a floor from IREF. The function, trip and settle testbenches judge their ramps from 400 us after enable. This is open.
