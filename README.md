@@ -30,7 +30,7 @@ The table summarises the sign-off run of `.ci/run` on a clean clone of revision 
 
 | Row | Limit | Value | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Magnification | 0.75 to 1.33 | 0.99 to 1.05 (typical), 0.99 to 1.10 (slow, one point 1.36 from an unsettled fallback), 0.99 to 1.02 (fast) | every corner, 0 to 100 C, VNW 1.2 to 1.8 V | schematic | open, 3 of 27 points without a value |
+| Magnification | 0.75 to 1.33 | 0.99 to 1.05 (typical), 0.99 to 1.10 (slow, one point 1.36 from an unsettled fallback), 0.99 to 1.02 (fast) | every corner, 0 to 100 C, VNW 1.2 to 1.8 V | schematic | open, 3 of 27 points without a value (4 since the servo must be balanced within 1%, run of 5ce4396) |
 | Slope, 5 nA to 5 uA | 0.9 to 1.1 | 0.987 to 1.011 | typical (worst) | schematic | met |
 | Top of the monitored span (project row) | at least 5000 nA | 9774 nA | fast | schematic | met at fast; typical reaches 884 nA and slow 54 nA |
 | Trip of each flag, 3 sigma | -35 to 35% | samples that ran: -18 to +24% | typical | schematic | open, 16 of 30 samples stopped at the enable edge |
