@@ -4,8 +4,6 @@
 * the replica alone sets the leakage, so the ip is disabled during these sweeps and stays so
 alter ven dc = 0
 op
-let supply = v(vsup)
-set supply = $&supply
 if $?here
   echo "corner temperature $here C"
 else
