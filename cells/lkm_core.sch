@@ -69,13 +69,3 @@ C {devices/lab_pin.sym} 500 1100 0 0 {name=p40 lab=vcas}
 C {devices/lab_pin.sym} 540 1130 0 0 {name=p41 lab=dm}
 C {devices/lab_pin.sym} 540 1100 0 0 {name=p42 lab=VNW}
 T {24 um, 6/7 of the width that matches mc1, keeps vdm within 50 mv at slow, vnw 1.8 v} 560 1030 0 0 0.12 0.12 {}
-T {estimated wire loads} 0 1390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1500 0 0 {name=C1 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 1470 0 0 {name=p43 lab=vd1}
-C {devices/lab_pin.sym} 0 1530 0 0 {name=p44 lab=VDD}
-C {devices/capa.sym} 200 1500 0 0 {name=C2 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 200 1470 0 0 {name=p45 lab=vd2}
-C {devices/lab_pin.sym} 200 1530 0 0 {name=p46 lab=VDD}
-C {devices/capa.sym} 400 1500 0 0 {name=C3 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 400 1470 0 0 {name=p47 lab=vdm}
-C {devices/lab_pin.sym} 400 1530 0 0 {name=p48 lab=VDD}
