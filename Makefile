@@ -2,7 +2,7 @@ CELLS := lkm_core lkm_servo lkm_mirror lkm_comp
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists deps test signoff check device function blocks clean
+.PHONY: all netlists deps test signoff check device function blocks layout clean
 
 all: netlists
 
@@ -13,6 +13,14 @@ build/%.spice: cells/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.spice > $@
+
+layout: build/lkm_core.gds
+
+build/lkm_core.gds: layout/lkm_core.tcl
+	@mkdir -p build
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< < /dev/null > build/lkm_core.magic.log 2>&1
+	test -f $@
 
 deps:
 	python3 -m pip install -q --disable-pip-version-check numpy pytest matplotlib

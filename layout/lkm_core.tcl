@@ -1,9 +1,8 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lkm_core.tcl
-# writes build/lkm_core.gds
+# run by make layout, which writes build/lkm_core.gds
 
 drc off
 
-# rules in um
+# geometry in um
 set gate_l 0.13
 set finger 0.51
 set row_pitch 2.73
@@ -22,13 +21,13 @@ proc island_width {fingers} {
     return [expr {0.30 + $::finger * $fingers}]
 }
 
-# connections collected per row: net -> list of x, then drawn as tracks
+# connections of each row, drawn later as tracks
 proc reach {row net track x} {
     global tracks
     lappend tracks($row,$net,$track) $x
 }
 
-# one diffusion island of fingers 2 um or more wide, gate contacts below
+# one diffusion island with its gate contacts below it
 proc island {row x y w strips gate} {
     set fingers [expr {[llength $strips] - 1}]
     set right [expr {$x + [island_width $fingers]}]
@@ -63,7 +62,6 @@ proc island {row x y w strips gate} {
     if {!$tied} {
         reach $row $gate gate [expr {($first + $last) / 2}]
     }
-    return $right
 }
 
 proc track_of {row net} {
@@ -71,7 +69,7 @@ proc track_of {row net} {
     return [dict get $track_map($row) $net]
 }
 
-# m2 tracks with their vias, each from its first to its last connection
+# m2 tracks with their vias
 proc draw_tracks {row y} {
     global tracks
     foreach key [array names tracks $row,*] {
@@ -90,7 +88,7 @@ proc draw_tracks {row y} {
     }
 }
 
-# vertical m3 bus at x, joined by via2 to the tracks of net in the rows given
+# m3 bus joining the tracks of one net
 proc bus {net x rows} {
     set low 1e9
     set high -1e9
@@ -144,6 +142,7 @@ proc fill {row y x limit} {
 }
 
 # cascodes, with dummies left of them
+# nets that share a track in a row are drawn as separate pieces, so they must not overlap
 set track_map(0) {vd2 0 vdm 0 vd1 2 d1 1 d2 1 dm 1}
 set y [row_y 0]
 set x [expr {$vd2_bus - 0.5 - 2 * [island_width 3] - 0.5}]
@@ -201,8 +200,9 @@ while {[llength $pending] > 0} {
 }
 set top [expr {[row_y [lindex $dummy_rows end]] + 2.55}]
 
-# well-facing trim on vd2 against the longer wiring of vd1, from extraction
-set trim_length 10.5
+# m1 over the bare well on vd2 makes up for the longer wiring of vd1 to the well
+# its length was set from the extracted well capacitance of both nodes
+set trim_length 9.0
 set trim_bottom [row_y 1]
 rect m1 -0.58 $trim_bottom 0.6 [expr {$trim_bottom + $trim_length}]
 foreach row $pair_rows {
@@ -215,7 +215,7 @@ foreach row $pair_rows {
 }
 
 # buses
-bus VDD 0 [concat [lrange $pair_rows 0 end] $dummy_rows]
+bus VDD 0 [concat 0 $pair_rows $dummy_rows]
 bus vd2 $vd2_bus [concat 0 $pair_rows]
 bus vd1 $vd1_bus [concat 0 $pair_rows $dummy_rows]
 bus vg $vg_bus $pair_rows
