@@ -24,6 +24,9 @@ Schmitt stage feedback to the starved rails
 Gate tunnelling of the off pair device
    At 0 C and VNW 1.8 V the gate-drain tunnelling of M2 (gate at VDD, drain at 0.5 V) was 70% of its channel leakage, and the servo copied it into M1, so the magnification was 1.75 at the typical corner. Seventy-five dummy units with their gate at VDD and both diffusions on M1's drain now add the same tunnelling to the M1 side, so the monitor's terminal current, its own tunnelling included, equals the channel leakage of M2.
 
+Tunnelling of M1's own drain edges
+   The dummies on vd1 first had 150 gate edges, one for each drain edge of M2, but the 15 drain edges of M1 tunnel into vd1 as well. At slow, 0 C and VNW 1.8 V, where one edge tunnels about eight times the channel leakage of a unit, d1 carried 98% of the d2 current with vg at VDD, the channel of M1 carried a third of that of M2 at the balance point, and the magnification testbench found the pair 18% out of balance. The dummies now have 138 edges of 2 um (49 single-finger and 10 two-finger units) and one 0.5 um unit for the last half edge. With an ideal servo the channel currents of M1 and M2 are within 0.982 to 1.000 of each other on the schematic and 0.982 to 1.008 on the extracted netlist, at 0 C with VNW 1.8 V and at 100 C with VNW 1.2 V at every corner. The low end is at slow, 100 C, where the junction leakage of a drain strip is about a hundred times the tunnelling of its edge.
+
 Trip points from a DC sweep
    A DC sweep of VNW stopped where a flag switched, because the Schmitt stage has no DC solution near its fold and ngspice cannot step across it. The trip, settle and supply testbenches take their trip points from slow ramps, up and back down, and every DC sweep of a search runs with IREF at 5 uA, where no flag switches.
 
