@@ -32,30 +32,24 @@ C {devices/lab_pin.sym} 20 530 0 0 {name=p17 lab=vdm}
 C {devices/lab_pin.sym} 20 500 0 0 {name=p18 lab=VNW}
 T {70 units, 9.8 ua at fast, 100 c, vnw 1.2 v} 40 430 0 0 0.12 0.12 {}
 T {tunnelling dummies} 0 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MD[48:0] w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MD[30:0] w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 0 {name=p19 lab=vd1}
 C {devices/lab_pin.sym} -20 800 0 0 {name=p20 lab=VDD}
 C {devices/lab_pin.sym} 20 830 0 0 {name=p21 lab=vd1}
 C {devices/lab_pin.sym} 20 800 0 0 {name=p22 lab=VNW}
-T {gate at vdd, 98 edges here and 40 in mdd tunnel with the 15 drain edges of m1 at vg like the 150 of m2} 40 730 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 800 0 0 {name=MDD[9:0] w=4u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gate at vdd, 62 edges here and 88 in mdd tunnel like the 150 drain edges of m2} 40 730 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 800 0 0 {name=MDD[21:0] w=4u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 770 0 0 {name=p23 lab=vd1}
 C {devices/lab_pin.sym} 240 800 0 0 {name=p24 lab=VDD}
 C {devices/lab_pin.sym} 280 830 0 0 {name=p25 lab=vd1}
 C {devices/lab_pin.sym} 280 800 0 0 {name=p26 lab=VNW}
-T {two fingers share a drain, the split with md sets the well capacitance of vd1 to that of vd2} 300 730 0 0 0.12 0.12 {}
+T {two fingers share a drain, less diffusion per edge sets the well capacitance of vd1 to that of vd2} 300 730 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 800 0 0 {name=MJ w=5.14u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 770 0 0 {name=p27 lab=vd1}
 C {devices/lab_pin.sym} 500 800 0 0 {name=p28 lab=vd1}
 C {devices/lab_pin.sym} 540 830 0 0 {name=p29 lab=vd1}
 C {devices/lab_pin.sym} 540 800 0 0 {name=p30 lab=VNW}
 T {gate on vd1, no tunnelling, 10.3 um of junction edge is 15/70 of the two sides of mcm} 560 730 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 800 0 0 {name=MDT w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 800 770 0 0 {name=p43 lab=vd1}
-C {devices/lab_pin.sym} 760 800 0 0 {name=p44 lab=VDD}
-C {devices/lab_pin.sym} 800 830 0 0 {name=p45 lab=vd1}
-C {devices/lab_pin.sym} 800 800 0 0 {name=p46 lab=VNW}
-T {half an edge more, centres the pair at slow, 0 c} 820 730 0 0 0.12 0.12 {}
 T {cascodes} 0 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MC1 w=6u l=0.13u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1070 0 0 {name=p31 lab=vd1}

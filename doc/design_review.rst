@@ -154,7 +154,7 @@ The architecture was reviewed before design work by working concrete cases throu
    * - R14
      - A 2x well step moves charge into vd1 and vd2 and holds the monitored current off by more than 3% for 13 us or longer.
      - serious
-     - The well-facing capacitance of vd1 and vd2 is balanced by the split of the tunnelling dummies and a junction device on vd1 (84.17 and 84.14 fF at VNW 1.5 V).
+     - The well-facing capacitance of vd1 and vd2 is balanced by tunnelling dummies (84.30 and 84.14 fF at VNW 1.5 V).
      - ``wellstep`` testbench, settle row
      - open: within 3% after 77 us (up) and 110 us (down) at typical, limited by the servo's bias leg and not by the junctions (core and servo block runs)
    * - R15

@@ -24,8 +24,8 @@ Schmitt stage feedback to the starved rails
 Gate tunnelling of the off pair device
    At 0 C and VNW 1.8 V the gate-drain tunnelling of M2 (gate at VDD, drain at 0.5 V) was 70% of its channel leakage, and the servo copied it into M1, so the magnification was 1.75 at the typical corner. Seventy-five dummy units with their gate at VDD and both diffusions on M1's drain now add the same tunnelling to the M1 side, so the monitor's terminal current, its own tunnelling included, equals the channel leakage of M2.
 
-Tunnelling of M1's own drain edges
-   The dummies on vd1 first had 150 gate edges, one for each drain edge of M2, but the 15 drain edges of M1 tunnel into vd1 as well. At slow, 0 C and VNW 1.8 V, where one edge tunnels about eight times the channel leakage of a unit, d1 carried 98% of the d2 current with vg at VDD, the channel of M1 carried a third of that of M2 at the balance point, and the magnification testbench found the pair 18% out of balance. The dummies now have 138 edges of 2 um (49 single-finger and 10 two-finger units) and one 0.5 um unit for the last half edge. With an ideal servo the channel currents of M1 and M2 are within 0.982 to 1.000 of each other on the schematic and 0.982 to 1.008 on the extracted netlist, at 0 C with VNW 1.8 V and at 100 C with VNW 1.2 V at every corner. The low end is at slow, 100 C, where the junction leakage of a drain strip is about a hundred times the tunnelling of its edge.
+Dummies counted against M1's own edges
+   The tunnelling dummies on vd1 were cut from 150 to 138.5 gate edges, so that the channels of M1 and M2 would carry equal currents at slow, 0 C and VNW 1.8 V. The magnification at slow and VNW 1.8 V then rose from 1.19 to 1.31 to 1.78 to 1.91 at 0 C, and from 1.05 to 1.07 to 1.48 to 1.51 at 100 C (magnification testbench, schematic, IREF 5 nA and 5 uA). With 150 edges the servo holds M1's channel short of M2's by the tunnelling of M1's own 15 drain edges, and the monitor's channel is short by the same share, which cancels the tunnelling of the monitor's own 70 drain edges. The 150 edges were restored.
 
 Trip points from a DC sweep
    A DC sweep of VNW stopped where a flag switched, because the Schmitt stage has no DC solution near its fold and ngspice cannot step across it. The trip, settle and supply testbenches take their trip points from slow ramps, up and back down, and every DC sweep of a search runs with IREF at 5 uA, where no flag switches.
@@ -118,7 +118,7 @@ Comparator ramp gap at 1%/us
    At a 5 nA target the comparator's rising and falling trips on a 1%/us input ramp are 5.3 to 8.4% apart (0.1%/us: 1.2 to 1.7%), because it needs about 0.5 fC to switch, almost all through the coupling of the node and the inverter's output. Inverter bias 1.5 and 2 times gave no change, and halving the coupling devices gave 5.34% on an earlier version. The trip testbench ramps slowly enough and takes the mean of both trips. This is open.
 
 Transients stopped at a latch flip
-   With the second cut's comparators in the whole circuit, a function ramp stopped with a too-small time step at node vdd 28 to 30 us after enable, at typical (also with a 10 pF decoupling capacitor, reltol 1e-4 or trapezoidal integration). With a 50 ns maximum step the same ramp runs through, and the transient testbenches with comparators that switch hold the step to 50 ns. In the sign-off run of e9f2875, 16 of 30 trip samples, every settle run, the supply run and the fast start-up still stopped with a too-small time step at node vdd within a few microseconds of the enable edge, and the slow and fast function runs stopped in their ramps. This is open. On the typical settle run alone, which stops 35 ns after the enable edge, a truncation tolerance of 1 (trtol=1), reltol 1e-4 with abstol 1e-15, or a 20 ns step limit each let both transients run through, while a 100 pF decoupling capacitor at vdd, gmin 1e-15, a 10 ns step limit or a 2 us enable edge did not. None of them has been tried on the whole sign-off yet.
+   With the second cut's comparators in the whole circuit, transients stopped with a too-small time step at node vdd, mostly within microseconds of the enable edge, and the operating point failed with every node at nan at two magnification points. In the sign-off run of e9f2875 this left 16 of 30 trip samples, the settle, supply and fast start-up runs and the slow and fast function runs without a value. A 50 ns step limit, a 100 pF decoupling capacitor at vdd, gmin at 1e-15, a 2 us enable edge, reltol 1e-4 and trtol 1 each mended some runs and not others (4 of 10 trip samples still stopped with trtol 1, 2 of 10 with reltol 1e-4). The cause was in the testbench: the supply came through 10 Ohm and the well through 1 kOhm, and without them the same trip samples, the failed magnification point and the settle run go through. Supply and well are now fed directly, and the supply current is read from a zero-volt source.
 
 Flags at enable
    About 25 us after enable at a 9 nA target, all three flags rise for about 4 us and fall again, before the monitored current has reached its final value. The window side settles later than the copies, whose sense stage has a floor from IREF. The function, trip and settle testbenches judge their ramps from 400 us after enable. This is open.

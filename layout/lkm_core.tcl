@@ -56,9 +56,7 @@ proc island {row x y w strips gate} {
             set bottom [expr {$y + 0.045}]
             set tied 1
         }
-        # a short island's strips still reach its row's tracks
-        set strip_top [expr {max($top - 0.07, $y + [lindex $::track_y end] + 0.25)}]
-        rect m1 [expr {$cx - 0.13}] $bottom [expr {$cx + 0.13}] $strip_top
+        rect m1 [expr {$cx - 0.13}] $bottom [expr {$cx + 0.13}] [expr {$top - 0.07}]
         reach $row $net [track_of $row $net] $cx
     }
     if {!$tied} {
@@ -129,16 +127,15 @@ set right_end [expr {$vdm_bus + 0.2}]
 
 # tunnelling dummies on vd1, drawn from this list wherever a row has room
 set pending {}
-for {set k 0} {$k < 49} {incr k} { lappend pending {1 {vd1 vd1} 2} }
-for {set k 0} {$k < 10} {incr k} { lappend pending {2 {vd1 vd1 vd1} 2} }
-lappend pending {1 {vd1 vd1} 0.5}
+for {set k 0} {$k < 31} {incr k} { lappend pending {1 {vd1 vd1}} }
+for {set k 0} {$k < 22} {incr k} { lappend pending {2 {vd1 vd1 vd1}} }
 
 proc fill {row y x limit} {
     global pending
     while {[llength $pending] > 0} {
-        lassign [lindex $pending 0] fingers strips w
+        lassign [lindex $pending 0] fingers strips
         if {$x + [island_width $fingers] > $limit} { break }
-        island $row $x $y $w $strips VDD
+        island $row $x $y 2 $strips VDD
         set x [expr {$x + [island_width $fingers] + $::island_gap}]
         set pending [lrange $pending 1 end]
     }
