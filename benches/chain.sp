@@ -1,11 +1,12 @@
 sense path settling: mirror and comparators after a falling 2x step at a 5 na target
 .param iref=5n
 vsup vsup 0 {vdd}
-rsup vsup vdd 10
+* no series resistance, which made op and transients fail with nan at the supply
+vidd vsup vdd 0
 ven en 0 {vdd}
-rtrim2 0 trim2 1k
-rtrim1 vdd trim1 1k
-rtrim0 vdd trim0 1k
+vtrim2 trim2 0 0
+vtrim1 trim1 vdd 0
+vtrim0 trim0 vdd 0
 iref 0 iref {iref}
 rirefpar iref 0 100G
 cirefpar iref 0 100f

@@ -1,10 +1,12 @@
 * supplies and feeds
-rsup vsup vdd 10
-rwell wsrc vnw 1k
-ren ensrc en 1k
-rtrim2 0 trim2 1k
-rtrim1 vdd trim1 1k
-rtrim0 vdd trim0 1k
+* every pin is fed without series resistance: with 10 ohm to vdd and 1 kohm to vnw and en,
+* op and transients failed with nan at that node, mostly within microseconds of the enable edge
+vidd vsup vdd 0
+vinw wsrc vnw 0
+vien ensrc en 0
+vtrim2 trim2 0 0
+vtrim1 trim1 vdd 0
+vtrim0 trim0 vdd 0
 
 * reference current, sourced into the pin
 iref 0 iref {iref}
@@ -16,7 +18,6 @@ xdut vdd 0 vnw iref en trim2 trim1 trim0 flag_hi flag_nom flag_lo lkm_top
 cloadhi flag_hi 0 10f
 cloadnom flag_nom 0 10f
 cloadlo flag_lo 0 10f
-.probe i(xdut:1)
 
 * replica of the core's leakage, fed by copies of the pins
 * the monitor's units of 2u, times 10000, drain at vdr = 5/12 of vdd

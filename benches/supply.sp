@@ -6,14 +6,15 @@ vsup vsup 0 {vdd}
 vwell wsrc 0 pwl(0 1.2 150u 1.2 150.1u 1.5 250u 1.5 250.1u 1.8 350u 1.8)
 * enabled at 2 us, so that every transient starts from the disabled state
 ven ensrc 0 dc 0 pwl(0 0 2u 0 2.1u {vdd})
-* an added reference ramp for the threshold search
-irefstep 0 iref dc 0 pwl(0 0 1 0)
+
+* sense copy and window sink of the 1x comparator
+.save all @n.xrep.nsg13_lv_pmos[ids] @n.xdut.xmirror.xmccnom.nsg13_lv_pmos[ids] @n.xdut.xmirror.xmwcnom.nsg13_lv_nmos[ids]
 
 .control
 * each level settles for 90 us, then 10 us are averaged
 alter vwell dc = 1.2
 tran 0.2u 350u 0 50n
-let idd = xdut:vdd#branch
+let idd = i(vidd)
 meas tran idd12 avg idd from=140u to=150u
 meas tran idd15 avg idd from=240u to=250u
 meas tran idd18 avg idd from=340u to=350u
@@ -24,41 +25,34 @@ echo "idd_ua = $&shown"
 let shown = idd18 * 1e6
 echo "idd_ua = $&shown"
 
-* the 1x node resting at its threshold, at vnw 1.5 v, after 400 us of start-up
-* a dc sweep cannot pass the fold of the schmitt stage, so the threshold comes from a slow ramp
+* the 1x node resting at its threshold, at vnw 1.5 v
+* the reference node moves slowly at nanoamperes, so the threshold is found from one op:
+* the reference at which the 1x window sinks exactly the sense copy that it compares
 alter @vwell[pwl] = [ 0 1.5 40u 1.5 ]
 alter vwell dc = 1.5
-alter iref dc = 5u
+let high = v(vsup)[0]
+alter ven dc = $&high
 op
 let leak = abs(@n.xrep.nsg13_lv_pmos[ids]) / 1000
-let low = 0.5 * leak
-let high = 2 * leak
-set low = $&low
-set high = $&high
-alter iref dc = 0
-alter irefstep dc = $low
-alter @irefstep[pwl] = [ 0 $low 400u $low 700u $high 720u $high 1020u $low ]
-tran 0.5u 1020u 0 50n
-let half = v(vdd)[0] / 2
-set half = $&half
-meas tran timeup when v(flag_nom)=$half td=390u fall=1
-meas tran timedown when v(flag_nom)=$half td=390u rise=1
-let thresholdup = $low + ($high - $low) * (timeup - 400u) / 300u
-let thresholddown = $high - ($high - $low) * (timedown - 720u) / 300u
-let threshold = sqrt(thresholdup * thresholddown)
-let offset = 1.05 * threshold
+set leak = $&leak
+alter iref dc = $leak
+op
+let copy = abs(@n.xdut.xmirror.xmccnom.nsg13_lv_pmos[ids])
+let sink = abs(@n.xdut.xmirror.xmwcnom.nsg13_lv_nmos[ids])
+let threshold = $leak * copy / sink
 set threshold = $&threshold
-set offset = $&offset
+alter ven dc = 0
 
-* from just above it, the reference steps to the threshold and is held
-alter irefstep dc = $offset
-alter @irefstep[pwl] = [ 0 $offset 400u $offset 400.1u $threshold 500u $threshold ]
-tran 0.2u 500u 0 50n
-let idd = xdut:vdd#branch
-meas tran iddrest avg idd from=490u to=500u
+* started from the disabled state at that reference and held
+alter iref dc = $threshold
+tran 0.2u 800u 0 50n
+let idd = i(vidd)
+meas tran iddrest avg idd from=790u to=800u
 let shown = iddrest * 1e6
 echo "idd_rest_ua = $&shown"
 let shown = $threshold * 1e9
 echo "rest_target_na = $&shown"
+meas tran reststage avg v(xdut.xcompnom.o1) from=790u to=800u
+echo "rest_stage_v = $&reststage"
 .endc
 .end
