@@ -2,7 +2,7 @@ CELLS := lkm_core lkm_servo lkm_mirror lkm_comp
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists deps test signoff check device function blocks layout clean
+.PHONY: all netlists deps test signoff check device function blocks crossings layout clean
 
 all: netlists
 
@@ -28,8 +28,10 @@ deps:
 test: all
 	python3 -m pytest -q tests
 
-signoff: all
+signoff: all layout
+	signoff run signoff/lkm_core.toml | tee build/signoff_core.log
 	signoff run signoff/lkmon.toml | tee build/signoff.log
+	tail -n 1 build/signoff_core.log | grep -q -E '^SIGNOFF (PASS|OPEN)( |$$)'
 	tail -n 1 build/signoff.log | grep -q -E '^SIGNOFF (PASS|OPEN)( |$$)'
 
 check: test signoff
@@ -43,6 +45,11 @@ blocks: all
 	for bench in mirror chain wellstep coldstart; do \
 	  for corner in typical slow fast; do signoff sim benches/blocks.toml $$bench --corner $$corner; done; \
 	done
+
+# each block's shortest testbench where the corner ranges cross, outside ci
+CROSSINGS := slow_cold_high,fast_hot_low,slow_mos_fast_rc,fast_mos_slow_rc
+crossings: all
+	signoff sim benches/crossings.toml core stability mirror chain --corner $(CROSSINGS)
 
 # whole circuit over a leakage ramp at typical, with its plot
 function: all deps

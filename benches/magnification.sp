@@ -6,21 +6,21 @@ vsup vsup 0 {vdd}
 vwell wsrc 0 {vnw}
 ven ensrc 0 {vdd}
 * monitored: the channel of the sense input, which carries all that the monitor cascode delivers to the mirror
-.save all @n.xdut.xmirror.xms.nsg13_hv_nmos[ids] @n.xdut.xcore.xmc1.nsg13_lv_pmos[ids] @n.xdut.xcore.xmc2.nsg13_lv_pmos[ids]
+.save all @n.xdut.xmirror.xms.nsg13_hv_nmos[ids]
 
 .control
 * both ends of the iref range
 * ngspice falls back to a 10 us transient where its dc solver fails, which leaves a slow servo
-* unsettled, so a point whose pair is more than 1% out of balance ends the run without a value
+* unsettled: a point whose servo inputs are more than 50 mV apart, against a few millivolts of offset, ends the run without a value
 foreach reference 5n 5u
   alter iref dc = $reference
   op
   let monitored = abs(@n.xdut.xmirror.xms.nsg13_hv_nmos[ids])
   let replica = abs(@n.xrep.nsg13_lv_pmos[ids])
   let ratio = monitored / (replica / 1000)
-  let balance = abs(@n.xdut.xcore.xmc1.nsg13_lv_pmos[ids]) / abs(@n.xdut.xcore.xmc2.nsg13_lv_pmos[ids])
-  echo "balance = $&balance"
-  let settled = abs(balance - 1) lt 0.01
+  let apart = 1000 * (v(xdut.d2) - v(xdut.d1))
+  echo "servo_inputs_mv = $&apart"
+  let settled = abs(apart) lt 50
   set settled = $&settled
   if $settled = 1
     echo "ratio = $&ratio"
@@ -44,8 +44,8 @@ op
 let monitored = abs(@n.xdut.xmirror.xms.nsg13_hv_nmos[ids])
 let replica = abs(@n.xrep.nsg13_lv_pmos[ids])
 let ratio_drain_zero = monitored / (replica / 1000)
-let balance = abs(@n.xdut.xcore.xmc1.nsg13_lv_pmos[ids]) / abs(@n.xdut.xcore.xmc2.nsg13_lv_pmos[ids])
-echo "balance = $&balance"
+let apart = 1000 * (v(xdut.d2) - v(xdut.d1))
+echo "servo_inputs_mv = $&apart"
 echo "ratio_drain_zero = $&ratio_drain_zero"
 .endc
 .end
