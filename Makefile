@@ -41,14 +41,14 @@ device:
 	for corner in typical slow fast; do signoff sim signoff/lkmon.toml device --corner $$corner; done
 
 # block runs outside ci: copies, sense chain, well step, start-up at the least leaky point
-blocks: all
+blocks: all layout
 	for bench in mirror chain wellstep coldstart; do \
 	  for corner in typical slow fast; do signoff sim benches/blocks.toml $$bench --corner $$corner; done; \
 	done
 
 # each block's shortest testbench where the corner ranges cross, outside ci
 CROSSINGS := slow_cold_high,fast_hot_low,slow_mos_fast_rc,fast_mos_slow_rc
-crossings: all
+crossings: all layout
 	signoff sim benches/crossings.toml core stability mirror chain --corner $(CROSSINGS)
 
 # whole circuit over a leakage ramp at typical, with its plot

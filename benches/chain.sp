@@ -14,7 +14,8 @@ cirefpar iref 0 2p
 * sense current into dm, 7.07 to 3.54 na at 20 us with a 100 ns edge
 isense vdd dm pwl(0 7.07n 20u 7.07n 20.1u 3.54n)
 * drain junction of the monitor cascode, which the core puts on dm
-xjunction dm vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* its channel is shorted, because an off device here leaks more than the step at fast and 100 c
+xjunction dm dm dm vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * the servo's floor input
 xfloor ifl ifl vdd vdd sg13_lv_pmos w=2u l=1u ng=1

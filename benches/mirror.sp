@@ -10,16 +10,21 @@ ven ensrc 0 {vdd}
 foreach temperature 0 100
   option temp = $temperature
 
-  * vnw for 5 na, or the least leaky point where the corner stays above it
+  * vnw for 5 na, or the end nearest to it where the corner stays above or below it
   alter ven dc = 0
   dc vwell 1.8 1.2 -0.002
   let leak = abs(@n.xrep.nsg13_lv_pmos[ids]) / 1000
-  let reached = leak[0] le 5n
+  let reached = (leak[0] le 5n) * (vecmax(leak) ge 5n)
+  let below = vecmax(leak) lt 5n
   set reached = $&reached
+  set below = $&below
   set low = 1.8
   if $reached = 1
     meas dc vnw5n when leak=5n
     set low = $&vnw5n
+  end
+  if $below = 1
+    set low = 1.2
   end
   op
   let supply = v(vsup)
