@@ -4,7 +4,7 @@ start-up from enable at the least leaky point, 0 c and vnw 1.8 v
 .param iref=5n
 vsup vsup 0 {vdd}
 vwell wsrc 0 1.8
-ven ensrc 0 dc {vdd} pwl(0 0 10u 0 10.1u {vdd})
+ven ensrc 0 dc {vdd} pwl(0 0 10u 0 11u {vdd})
 .save all @n.xdut.xmirror.xms.nsg13_hv_nmos[ids]
 
 .control

@@ -4,8 +4,9 @@ function of the whole circuit over a slow leakage ramp
 .param iref=5u
 vsup vsup 0 {vdd}
 vwell wsrc 0 pwl(0 {vnw} 1u {vnw})
-* enabled at 2 us, so that every transient starts from the disabled state
-ven ensrc 0 dc 0 pwl(0 0 2u 0 2.1u {vdd})
+* enabled from 2 to 3 us, so that every transient starts from the disabled state
+* a 100 ns edge let ngspice stop at the reference pin in some runs
+ven ensrc 0 dc 0 pwl(0 0 2u 0 3u {vdd})
 
 * target in the middle of the corner's own reach
 .control

@@ -4,8 +4,9 @@ flag settling after a 2x leakage step through a 5 na target
 .param iref=5u
 vsup vsup 0 {vdd}
 vwell wsrc 0 pwl(0 {vnw} 1u {vnw})
-* enabled at 2 us, so that every transient starts from the disabled state
-ven ensrc 0 dc 0 pwl(0 0 2u 0 2.1u {vdd})
+* enabled from 2 to 3 us, so that every transient starts from the disabled state
+* a 100 ns edge let ngspice stop at the reference pin in some runs
+ven ensrc 0 dc 0 pwl(0 0 2u 0 3u {vdd})
 
 * ramp from 0.65x to 1.6x of the target for the 1x trip
 .control

@@ -4,7 +4,7 @@ start-up from enable with the leakage at 0.55x and 1.8x of a 5 na target
 .param iref=5u
 vsup vsup 0 {vdd}
 vwell wsrc 0 {vnw}
-ven ensrc 0 dc {vdd} pwl(0 0 10u 0 10.1u {vdd})
+ven ensrc 0 dc {vdd} pwl(0 0 10u 0 11u {vdd})
 
 * the servo is settled when the monitored current it sets is
 .save all @n.xdut.xmirror.xms.nsg13_hv_nmos[ids]

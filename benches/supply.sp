@@ -4,8 +4,9 @@ supply current at held vnw points with a 150 na target, and with the 1x node at 
 .param iref=150n
 vsup vsup 0 {vdd}
 vwell wsrc 0 pwl(0 1.2 150u 1.2 150.1u 1.5 250u 1.5 250.1u 1.8 350u 1.8)
-* enabled at 2 us, so that every transient starts from the disabled state
-ven ensrc 0 dc 0 pwl(0 0 2u 0 2.1u {vdd})
+* enabled from 2 to 3 us, so that every transient starts from the disabled state
+* a 100 ns edge let ngspice stop at the reference pin in some runs
+ven ensrc 0 dc 0 pwl(0 0 2u 0 3u {vdd})
 
 * sense copy and window sink of the 1x comparator
 .save all @n.xrep.nsg13_lv_pmos[ids] @n.xdut.xmirror.xmccnom.nsg13_lv_pmos[ids] @n.xdut.xmirror.xmwcnom.nsg13_lv_nmos[ids]

@@ -4,8 +4,9 @@ monitored current after a 2x well step around 5 na, core and servo with their lo
 .param iref=5u
 vsup vsup 0 {vdd}
 vwell wsrc 0 pwl(0 {vnw} 1u {vnw})
-* enabled at 2 us, so that every transient starts from the disabled state
-ven ensrc 0 dc 0 pwl(0 0 2u 0 2.1u {vdd})
+* enabled from 2 to 3 us, so that every transient starts from the disabled state
+* a 100 ns edge let ngspice stop at the reference pin in some runs
+ven ensrc 0 dc 0 pwl(0 0 2u 0 3u {vdd})
 .save all @n.xdut.xmirror.xms.nsg13_hv_nmos[ids]
 
 * 3.54 na and 7.07 na, the settle step's ends
