@@ -97,7 +97,9 @@ Servo current with EN low
    A leaky divider switch lifted its tap, and the vdr amplifier drew 10 nA at typical with EN low. The divider is now emptied by a thick-oxide NMOS with a 1 um switch.
 
 Well step settling
-   After a 2x well step at typical, 27 C around 3.5 to 7 nA, the monitored current takes 77 us (up) and 110 us (down) to come within 3%, against 11 and 8 us with vg held ideal. Balancing the well-facing capacitance of vd1 and vd2 changed nothing, because the bias leg dips during the step and moves the follower's level shift, and the d1 diode lags. Added capacitors on vg, vcas, the amplifier output and vd2 moved it by -5 to +12 us, a Miller capacitor at vg gave 48 and 53 us but oscillated at 20 MHz at fast, 100 C, VNW 1.2 V, and a servo without the follower gave 44 and 52 us but a slow-corner magnification of 1.16. This is open (core and servo block runs, schematic).
+   After a 2x well step at typical, 27 C around 3.5 to 7 nA, the monitored current takes 77 us (up) and 110 us (down) to come within 3%, against 11 and 8 us with vg held ideal. Balancing the well-facing capacitance of vd1 and vd2 changed nothing. Added capacitors on vg, vcas, the amplifier output and vd2 moved it by -5 to +12 us, a Miller capacitor at vg gave 48 and 53 us but oscillated at 20 MHz at fast, 100 C, VNW 1.2 V, and a servo without the follower gave 44 and 52 us but a slow-corner magnification of 1.16 (core and servo block runs, schematic).
+
+   With the extracted core and the testbench pins fed without series resistance, the ``wellstep`` run at typical gives 66 and 86 us. The flags of the settle testbench change within 5 us (up) and 10 us (down) of the step, but about 30 us later the servo moves vg by up to 20 mV and FLAG_HI (up) or FLAG_LO (down) changes again for about 40 us, so the settle row reads 86 us at typical, 94 us at slow and 21.6 us at fast (sign-off run of ba9dfca). Three more changes were tried on the ``wellstep`` run at typical: the devices on the bias leg's diode node five times smaller, so that the leg follows the step faster (70 and 55 us to within 3 and 7%), the follower biased from the floor alone (145 us to 3%), and the follower's bias four and sixteen times larger, which halves the kick of vg at the step (78 and 59 us up, 100 and 82 us down), and 10 pF on vcas, which holds the cascode gates still through the step (68 and 98 us). None was kept, because none removes the excursion of vg. The row stays open.
 
 Comparator clamp of thick-oxide devices
    A thick-oxide PMOS clamp stopped conducting at 5 nA by body effect, so the node rose 0.27 V and the rising and falling trips on a ramp were 7% apart. A thick-oxide NMOS source clamp needed two thresholds, above 1.08 V at slow, 0 C. The clamp is now a stack of three minimum low-voltage NMOS and a long low-voltage PMOS with its well at VDD, at most 16.5 pA at a 5 nA decision and 100 C.
@@ -118,7 +120,7 @@ Comparator ramp gap at 1%/us
    At a 5 nA target the comparator's rising and falling trips on a 1%/us input ramp are 5.3 to 8.4% apart (0.1%/us: 1.2 to 1.7%), because it needs about 0.5 fC to switch, almost all through the coupling of the node and the inverter's output. Inverter bias 1.5 and 2 times gave no change, and halving the coupling devices gave 5.34% on an earlier version. The trip testbench ramps slowly enough and takes the mean of both trips. This is open.
 
 Transients stopped at a latch flip
-   With the second cut's comparators in the whole circuit, transients stopped with a too-small time step at node vdd, mostly within microseconds of the enable edge, and the operating point failed with every node at nan at two magnification points. In the sign-off run of e9f2875 this left 16 of 30 trip samples, the settle, supply and fast start-up runs and the slow and fast function runs without a value. A 50 ns step limit, a 100 pF decoupling capacitor at vdd, gmin at 1e-15, a 2 us enable edge, reltol 1e-4 and trtol 1 each mended some runs and not others (4 of 10 trip samples still stopped with trtol 1, 2 of 10 with reltol 1e-4). The cause was in the testbench: the supply came through 10 Ohm and the well through 1 kOhm, and without them the same trip samples, the failed magnification point and the settle run go through. Supply and well are now fed directly, and the supply current is read from a zero-volt source.
+   With the second cut's comparators in the whole circuit, transients stopped with a too-small time step at node vdd, mostly within microseconds of the enable edge, and the operating point failed with every node at nan at two magnification points. In the sign-off run of e9f2875 this left 16 of 30 trip samples, the settle, supply and fast start-up runs and the slow and fast function runs without a value. A 50 ns step limit, a 100 pF decoupling capacitor at vdd, gmin at 1e-15, a 2 us enable edge, reltol 1e-4 and trtol 1 each mended some runs and not others (4 of 10 trip samples still stopped with trtol 1, 2 of 10 with reltol 1e-4). The supply came through 10 Ohm and the well and EN through 1 kOhm, and without them the same trip samples, the failed magnification point and the settle run go through. Supply, well and static pins are now fed directly, and the supply current is read from a zero-volt source. In the next sign-off run (ba9dfca) three trip samples, the fast start-up and a ramp run still stopped at the reference pin within 50 ns of the enable edge. Whether a run stopped there changed with any small change of the deck, such as the transient's end time. With the reference line at 2 pF and EN rising over 1 us, two trip samples, the typical start-up and the fast settle run still stopped at the reference pin (run of 1f6dc95). On those four runs, reltol 1e-4, a 1e13 Ohm shunt at every node and 20 pF on the reference line each ran through, and gmin at 1e-15 did not. The sign-off now runs with reltol 1e-4, which is also the tighter tolerance.
 
 Flags at enable
    About 25 us after enable at a 9 nA target, all three flags rise for about 4 us and fall again, before the monitored current has reached its final value. The window side settles later than the copies, whose sense stage has a floor from IREF. The function, trip and settle testbenches judge their ramps from 400 us after enable. This is open.

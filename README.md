@@ -22,28 +22,30 @@ hydrant-watch is a subthreshold leakage monitor on IHP SG13G2 for the n-well bod
                             FLAG_HI       FLAG_NOM       FLAG_LO
 ```
 
-The design is a second cut at transistor level. It is not drawn yet, and no figure below comes from an extracted netlist.
+The design is a second cut at transistor level. The magnifier core is drawn in Magic and every testbench simulates its extracted netlist, and the servo, mirrors and comparators are simulated from their schematics.
 
 ## Results
 
-The table summarises the sign-off run of `.ci/run` on a clean clone of revision e9f2875, on the schematic netlists with the kit's corner and mismatch models. Its verdict was SIGNOFF FAIL, because the supply row and the project's slope_span row were not yet on the list of open items; both are now. Rows without a value had a run that ngspice stopped, and every one of them is on the list of open items in `signoff/pending`.
+The table summarises the sign-off run of `.ci/run` on a clean clone of revision 1f6dc95, with the extracted core, the other blocks' schematics and the kit's corner and mismatch models. Its verdict was SIGNOFF FAIL, because two trip samples, the typical start-up run and the fast settle run stopped with a too-small time step during the enable edge, and those rows were no longer on the list of open items. Every row that is not met is on the list of open items in `signoff/pending`.
 
 | Row | Limit | Value | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Magnification | 0.75 to 1.33 | 0.99 to 1.05 (typical), 0.99 to 1.10 (slow, one point 1.36 from an unsettled fallback), 0.99 to 1.02 (fast) | every corner, 0 to 100 C, VNW 1.2 to 1.8 V | schematic | open, 3 of 27 points without a value (4 since the servo must be balanced within 1%, run of 5ce4396) |
-| Slope, 5 nA to 5 uA | 0.9 to 1.1 | 0.987 to 1.011 | typical (worst) | schematic | met |
-| Top of the monitored span (project row) | at least 5000 nA | 9774 nA | fast | schematic | met at fast; typical reaches 884 nA and slow 54 nA |
-| Trip of each flag, 3 sigma | -35 to 35% | samples that ran: -18 to +24% | typical | schematic | open, 16 of 30 samples stopped at the enable edge |
-| Trip ratios, 3 sigma | -10 to 10% | samples that ran: -4.7 to +2.2% | typical | schematic | open, as the trip rows |
-| Settle after a 2x step | at most 20 us | | | schematic | open, every run stopped at the enable edge |
-| Supply current, 150 nA target | at most 5 uA | | typical | schematic | open, the run stopped 3 us after the enable edge |
-| Wrong flag states, typical | 0 | 0 | typical | schematic | met |
-| Wrong flag states, every corner | 0 | 0 (typical) | | schematic | open, slow and fast stopped in the ramp |
-| Phase margin | at least 45 deg | 58.7 deg | fast, 100 C, VNW 1.2 V | schematic | met |
-| Start-up | at most 500 us | 681 us (typical), 343 us (slow) | typical | schematic | open, fast stopped at the enable edge |
+| Magnification | 0.75 to 1.33 | 0.99 to 1.05 (typical), 1.00 to 1.29 (slow), 0.99 to 1.02 (fast) | every corner, 0 to 100 C, VNW 1.2 to 1.8 V, IREF 5 nA and 5 uA | extraction (core) | met |
+| Slope, 5 nA to 5 uA | 0.9 to 1.1 | 0.989 to 1.011 | slow (worst) | extraction (core) | met |
+| Top of the monitored span (project row) | at least 5000 nA | 9878 nA | fast | extraction (core) | met |
+| Trip of each flag, mean and 3 sigma | -35 to 35% | -23.7 to +29.2% (28 of 30 samples) | typical | extraction (core) | met where the samples ran |
+| Trip ratios, mean and 3 sigma | -10 to 10% | -4.9 to +5.1% (28 of 30 samples) | typical | extraction (core) | met where the samples ran |
+| Settle after a 2x step | at most 20 us | 86 us (typical), 94 us (slow) | slow | extraction (core) | open, see below |
+| Supply current, 150 nA target | at most 5 uA | 1.74 to 2.23 uA at VNW 1.2 to 1.8 V | typical | extraction (core) | met |
+| Wrong flag states, typical | 0 | 0 | typical | extraction (core) | met |
+| Wrong flag states, every corner | 0 | 0 | every corner | extraction (core) | met |
+| Phase margin | at least 45 deg | 47.2 deg | fast, 100 C, VNW 1.2 V | extraction (core) | met |
+| Start-up | at most 500 us | 311 us (slow), 86 us (fast) | slow | extraction (core) | met where the runs ran |
 | Model against transistors | -10 to 10% | | | | not built |
 
-The sign-off run took 843 s of wall time on 8 cores (14 minutes). The replica drain at 0 V instead of `vdr` gives a magnification of 0.49 to 0.67 at the typical corner (magnification testbench, `ratio_drain_zero`, reported and not judged).
+The drawn core passes its own sign-off (`signoff/lkm_core.toml`): no DRC error, an LVS match, the monitor against M1 within 0.998 to 1.003 at every corner on the extracted netlist, and the centroids of M1 and M2 within 0.05 um of each other. The replica drain at 0 V instead of `vdr` gives a magnification of 0.50 to 0.67 at the typical corner (magnification testbench, `ratio_drain_zero`, reported and not judged). The supply current with the 1x comparator resting at its threshold is 0.23 uA at an 8.4 nA target (`idd_rest_ua`).
+
+The settle row is limited by the servo. After a 2x well step the flags change within 5 us (up) and 10 us (down), but the servo's response to the step moves `vg` by up to 20 mV about 30 us later, and FLAG_HI (up) or FLAG_LO (down) changes back for about 40 us. The attempts to shorten it are recorded in `doc/failures.rst` under "Well step settling".
 
 ## Commands
 
@@ -55,13 +57,15 @@ Every test, as CI runs it (installs, prints `signoff/pending`, netlists, runs py
 
     bash .ci/run
 
-The project needs the sign-off command `signoff`, which judges every row of `signoff/lkmon.toml` against the locked limits in `signoff/lkmon.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in `signoff/pending`, which CI prints.
+The project needs the sign-off command `signoff`, which judges every row of `signoff/lkmon.toml` against the locked limits in `signoff/lkmon.limits.toml`, and the drawn core with `signoff/lkm_core.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in `signoff/pending`, which CI prints.
 
     make            # netlists of the leaf cells into build/
+    make layout     # the core's GDS into build/, from layout/lkm_core.tcl
     make test       # pytest
-    make check      # pytest, then signoff run signoff/lkmon.toml
+    make check      # pytest, then the core's sign-off and signoff run signoff/lkmon.toml
     make device     # the kit's PMOS at L = 0.13 um, each corner
     make blocks     # block testbenches outside the sign-off, each corner
+    make crossings  # each block's shortest testbench where the corner ranges cross
 
 While designing, one bench at one corner is run with `signoff sim signoff/lkmon.toml BENCH --corner typical`, and a block testbench with `signoff sim benches/blocks.toml BENCH --corner typical`.
 
@@ -98,7 +102,7 @@ Each comparator makes its stage bias from a current of IREF that the mirror sink
 
 ## Building and testbenches
 
-The leaf cells are xschem schematics in `cells/`, netlisted by `make` with the kit's xschemrc into `build/`. The testbenches are plain ngspice decks in `benches/`, and the measurement code is the Python package `lkmon` with its pytest cases in `tests/`. Testbenches that place a target share `benches/target.inc`, which finds the temperature and the VNW range from the replica alone with the IP disabled. Every transient starts from the disabled state (EN rises at 2 us), and ramps and steps start 400 us later, once the servo has started. Transients in which a comparator switches are held to 50 ns steps, because ngspice otherwise stops with a too-small time step where a comparator latch flips.
+The leaf cells are xschem schematics in `cells/`, netlisted by `make` with the kit's xschemrc into `build/`. The testbenches are plain ngspice decks in `benches/`, and the measurement code is the Python package `lkmon` with its pytest cases in `tests/`. Testbenches that place a target share `benches/target.inc`, which finds the temperature and the VNW range from the replica alone with the IP disabled. Every transient starts from the disabled state (EN rises from 2 to 3 us), and ramps and steps start 400 us later, once the servo has started. Transients in which a comparator switches are held to 50 ns steps. The pins are fed without series resistance and the reference line has 2 pF, because ngspice stopped with a too-small time step at a node fed through a resistor or at the reference pin (see "Transients stopped at a latch flip" in `doc/failures.rst`).
 
 Each run is one single-threaded ngspice process, so its wall time is its CPU time. The sign-off run of e9f2875 spent, per testbench (from the run folders' file times, including runs that ngspice stopped early):
 
@@ -113,6 +117,27 @@ Each run is one single-threaded ngspice process, so its wall time is its CPU tim
 | stability | 12 | 6.8 | 68 |
 | startup | 3 | 9.7 | 236 |
 | ramp | 3 | 5.1 | 231 |
+
+## Layout
+
+The core is drawn by the Magic script `layout/lkm_core.tcl` into `build/lkm_core.gds` (`make layout`). The pair is fifteen identical rows, each a dummy, five M2 units, one M1 unit, five M2 units and a dummy, so M1 shares the centroid of M2. The monitor sits beside it in fourteen rows of five units with a dummy at each end, in the same orientation. The cascodes are drawn in the bottom row, and the tunnelling dummies and the junction device on vd1 in the rows above the pair. Every device sits in one n-well with a tie ring on VNW, and the row-end dummies are tied to VDD. The drawn core measures 1454 um2.
+
+![Layout of lkm_core](doc/lkm_core_layout.png)
+
+The picture is made by `layout/render.py` from the GDS. The core's sign-off extracts it with Magic and matches it with netgen. The extracted netlist has one known fault: a MOS whose source and drain share a net (the tunnelling dummies and the junction device on vd1, the row-end dummies on VDD) gets no diffusion area of its own, and the kit's device then computes it again, so vd1 shows about 165 fF of well-facing capacitance against 89 fF on vd2. On the schematic the two are 84.30 and 84.14 fF. This is listed as a tool item in `signoff/pending`.
+
+## Crossings of the corner ranges
+
+`make crossings` runs each block's shortest testbench once, outside CI, with the extracted core and the other blocks' schematics, where the ranges cross: the slow corner cold at VDD 1.32 V, the fast corner hot at VDD 1.08 V, and slow transistors with fast resistors and capacitors at 27 C and VDD 1.2 V, and the reverse. The runs are from revision 0dadbd1.
+
+| Crossing | Core, monitor against M1 | Servo phase margin (unity gain) | Mirror copy error | Sense chain, flag delay after the falling step (HI, NOM, LO) |
+|---|---|---|---|---|
+| ss, 1.32 V, 0 C, VNW 1.8 V, wcs | 1.003 | 86.1 deg (60 Hz) | -0.04 to +0.23% | 3.3, 3.9, 6.9 us |
+| ff, 1.08 V, 100 C, VNW 1.2 V, bcs | 0.999 | 49.8 deg (4.6 MHz) | -3.7 to +0.37% | HI 3.3 us, NOM and LO do not fall |
+| ss, 1.2 V, 27 C, VNW 1.5 V, bcs | 1.000 | 67.1 deg (1.1 kHz) | -0.06 to +0.42% | 3.2, 3.8, 7.3 us |
+| ff, 1.2 V, 27 C, VNW 1.5 V, wcs | 1.000 | 64.8 deg (150 kHz) | -10.3 to +0.36% | 2.6, 3.2, 6.7 us |
+
+Two cases miss, both outside the currents that the crossing can monitor. At ff, 1.08 V and 100 C the sense chain is stepped from 7.07 to 3.54 nA, but at 100 C that corner monitors no less than about 0.5 uA, and FLAG_NOM and FLAG_LO stay high there, as the mirror copies read high at 100 C and a few nanoamperes (see the block runs below). At ff, 1.2 V, 100 C and 5.36 uA the 0.75x copy is 10.3% low while its comparator node is held far above its threshold by the clamp, where the copy's drain has no headroom; at its own threshold the node sits at mid-supply. Neither is mended.
 
 ## Block runs
 
