@@ -25,6 +25,9 @@ end
 * enable at 10 us, each leakage in turn
 alter iref dc = $target
 alter vwell dc = $vnwstart
+* the transients run at reltol 1e-4: at the default, some runs stopped at the reference pin
+* during the enable edge, and a tighter tolerance for the whole run slowed the slow corner's dc
+option reltol = 1e-4
 tran 0.2u 700u 0 50n
 let servo = abs(@n.xdut.xmirror.xms.nsg13_hv_nmos[ids])
 wrdata startup_low.txt servo v(flag_hi) v(flag_nom) v(flag_lo) v(vdd)

@@ -14,6 +14,9 @@ ven ensrc 0 dc 0 pwl(0 0 2u 0 3u {vdd})
 .control
 * each level settles for 90 us, then 10 us are averaged
 alter vwell dc = 1.2
+* the transients run at reltol 1e-4: at the default, some runs stopped at the reference pin
+* during the enable edge, and a tighter tolerance for the whole run slowed the slow corner's dc
+option reltol = 1e-4
 tran 0.2u 350u 0 50n
 let idd = i(vidd)
 meas tran idd12 avg idd from=140u to=150u
