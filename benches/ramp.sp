@@ -26,14 +26,17 @@ end
 alter iref dc = $target
 alter vwell dc = $vnwstart
 alter vsup dc = 0
-* the transients run at reltol 1e-4: at the default, some runs stopped at the reference pin
-* during the enable edge, and a tighter tolerance for the whole run slowed the slow corner's dc
+* transients at reltol 1e-4: at the default some runs stopped at the reference pin during
+* the enable edge, and the dc searches at the slow corner are too slow at 1e-4
 option reltol = 1e-4
 tran 0.2u 700u 0 50n
+option reltol = 1e-3
 let servo = abs(@n.xdut.xmirror.xms.nsg13_hv_nmos[ids])
 wrdata ramp_low.txt servo v(flag_hi) v(flag_nom) v(flag_lo) v(vdd)
 alter vwell dc = $vnwstop
+option reltol = 1e-4
 tran 0.2u 700u 0 50n
+option reltol = 1e-3
 let servo = abs(@n.xdut.xmirror.xms.nsg13_hv_nmos[ids])
 wrdata ramp_high.txt servo v(flag_hi) v(flag_nom) v(flag_lo) v(vdd)
 .endc

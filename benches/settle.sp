@@ -25,10 +25,11 @@ end
 alter iref dc = $target
 alter @vwell[pwl] = [ 0 $vnwstart 400u $vnwstart 550u $vnwstop 570u $vnwstop 720u $vnwstart ]
 alter vwell dc = $vnwstart
-* the transients run at reltol 1e-4: at the default, some runs stopped at the reference pin
-* during the enable edge, and a tighter tolerance for the whole run slowed the slow corner's dc
+* transients at reltol 1e-4: at the default some runs stopped at the reference pin during
+* the enable edge, and the dc searches at the slow corner are too slow at 1e-4
 option reltol = 1e-4
 tran 0.2u 720u 0 50n
+option reltol = 1e-3
 let leak = abs(@n.xrep.nsg13_lv_pmos[ids]) / 1000
 wrdata settle_sweep.txt leak v(flag_hi) v(flag_nom) v(flag_lo) v(vdd)
 let half = v(vdd)[0] / 2
@@ -52,7 +53,9 @@ set vnwhigh = $&vnwhigh
 * step up at 400 us and back at 500 us, 100 ns edges
 alter vwell dc = $vnwlow
 alter @vwell[pwl] = [ 0 $vnwlow 400u $vnwlow 400.1u $vnwhigh 500u $vnwhigh 500.1u $vnwlow 600u $vnwlow ]
+option reltol = 1e-4
 tran 0.1u 600u 0 50n
+option reltol = 1e-3
 let leak = abs(@n.xrep.nsg13_lv_pmos[ids]) / 1000
 wrdata settle_step.txt leak v(flag_hi) v(flag_nom) v(flag_lo) v(vdd) v(xdut.vg)
 .endc

@@ -14,10 +14,11 @@ ven ensrc 0 dc 0 pwl(0 0 2u 0 3u {vdd})
 .control
 * each level settles for 90 us, then 10 us are averaged
 alter vwell dc = 1.2
-* the transients run at reltol 1e-4: at the default, some runs stopped at the reference pin
-* during the enable edge, and a tighter tolerance for the whole run slowed the slow corner's dc
+* transients at reltol 1e-4: at the default some runs stopped at the reference pin during
+* the enable edge, and the dc searches at the slow corner are too slow at 1e-4
 option reltol = 1e-4
 tran 0.2u 350u 0 50n
+option reltol = 1e-3
 let idd = i(vidd)
 meas tran idd12 avg idd from=140u to=150u
 meas tran idd15 avg idd from=240u to=250u
@@ -49,7 +50,9 @@ alter ven dc = 0
 
 * started from the disabled state at that reference and held
 alter iref dc = $threshold
+option reltol = 1e-4
 tran 0.2u 800u 0 50n
+option reltol = 1e-3
 let idd = i(vidd)
 meas tran iddrest avg idd from=790u to=800u
 let shown = iddrest * 1e6

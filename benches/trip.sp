@@ -25,10 +25,11 @@ end
 alter iref dc = $target
 alter vwell dc = $vnwstart
 alter @vwell[pwl] = [ 0 $vnwstart 400u $vnwstart 550u $vnwstop 560u $vnwstop 710u $vnwstart ]
-* the transients run at reltol 1e-4: at the default, some runs stopped at the reference pin
-* during the enable edge, and a tighter tolerance for the whole run slowed the slow corner's dc
+* transients at reltol 1e-4: at the default some runs stopped at the reference pin during
+* the enable edge, and the dc searches at the slow corner are too slow at 1e-4
 option reltol = 1e-4
 tran 0.2u 710u 0 50n
+option reltol = 1e-3
 let leak = abs(@n.xrep.nsg13_lv_pmos[ids]) / 1000
 let target = leak * 0 + $target
 wrdata trip.txt leak target v(flag_hi) v(flag_nom) v(flag_lo) v(vdd)

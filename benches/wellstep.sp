@@ -26,10 +26,11 @@ end
 alter iref dc = $target
 alter vwell dc = $vnwstart
 alter @vwell[pwl] = [ 0 $vnwstart 400u $vnwstart 400.1u $vnwstop 600u $vnwstop 600.1u $vnwstart 800u $vnwstart ]
-* the transients run at reltol 1e-4: at the default, some runs stopped at the reference pin
-* during the enable edge, and a tighter tolerance for the whole run slowed the slow corner's dc
+* transients at reltol 1e-4: at the default some runs stopped at the reference pin during
+* the enable edge, and the dc searches at the slow corner are too slow at 1e-4
 option reltol = 1e-4
 tran 0.1u 800u 0 50n
+option reltol = 1e-3
 let monitored = abs(@n.xdut.xmirror.xms.nsg13_hv_nmos[ids])
 let leak = abs(@n.xrep.nsg13_lv_pmos[ids]) / 1000
 wrdata wellstep.txt monitored leak v(xdut.vg)
