@@ -16,15 +16,15 @@ The architecture was reviewed before design work by working concrete cases throu
    * - R1
      - The replica and the IP shared one 1 kOhm supply feed, so the replica's current pulled the IP's supply down and the monitor's magnification fell to about 0.71 at fast, 100 C, VNW 1.2 V.
      - serious
-     - The replica's source and gate follow the IP's VDD pin and its well the VNW pin through bench VCVS copies. VDD is fed through 10 Ohm and the supply current is read at the IP's VDD pin.
+     - The replica's source and gate follow the IP's VDD pin and its well the VNW pin through bench VCVS copies. VDD is fed directly (a 10 Ohm feed made ngspice fail at the enable edge) and the supply current is read from a zero-volt source in series with it.
      - every testbench (``benches/fixture.spice``), magnification row at the fast corner
-     - built; at the fast corner the magnification is 0.94 to 0.96 (see the README for the run)
+     - built; at the fast corner the magnification is 0.99 to 1.02 (see the README for the run)
    * - R2
      - A settle step that only just crossed the outer trips could miss them, the down step took about 20 us, and a 1 GOhm across the IREF source bled the window.
      - serious
-     - The settle testbench measures the 1x trip first and steps 2x centred on it. It reports the latest final transition and gives no value unless every flag changes after both edges. The comparator node is clamped. IREF is fed through 100 GOhm and 100 fF. Each flag's overdrive is printed.
+     - The settle testbench measures the 1x trip first and steps 2x centred on it. It reports the latest final transition and gives no value unless every flag changes after both edges. The comparator node is clamped. IREF is fed through 100 GOhm and 2 pF. Each flag's overdrive is printed.
      - settle row
-     - built; open, because FLAG_HI does not change within 100 us of the up step, so the settle row has no value
+     - built; every flag changes after both edges, and the row is open (see R14)
    * - R3
      - Start-up with the leakage exactly at the 1x trip leaves FLAG_NOM's final state to the systematic error.
      - serious
@@ -84,13 +84,13 @@ The architecture was reviewed before design work by working concrete cases throu
      - serious
      - The settle testbench requires every flag to change after both edges and to rest at a rail at the end of each segment.
      - settle row
-     - built; open, the settle row has no value
+     - built; the settle row has a value at every corner and is open (see R14)
    * - C3
      - The slope row could pass without 5 uA being reached, and one fit over three decades hides compression near the top.
      - serious
      - The slope testbench judges the worst local slope over any third of a decade as well as the whole fit, and prints the top of the span, which a row of the project's own holds to 5 uA.
      - slope row, slope_span row
-     - built; open, no corner reaches 5 uA
+     - met: 9878 nA at fast
    * - F1
      - Low-voltage NMOS at zero gate voltage leak more than the currents they mirror (8 um by 10 um: 149 pA at slow, 0 C, 38 nA at fast, 100 C), so the servo sink failed at the slow corner's pA pair current and the copies followed their drain voltages.
      - serious
@@ -102,25 +102,25 @@ The architecture was reviewed before design work by working concrete cases throu
      - serious
      - The comparator makes its stage bias from a current of IREF that the mirror sinks from its bias diode, so each stage runs at about one window. A class B clamp holds the node within about 20 mV of its threshold.
      - trip testbench prints each flag's hysteresis, settle row at every corner, sense-chain testbench
-     - fixed in the block runs: 4% overdrive resolves in 1.4 to 3.0 us at a 5 nA target, Schmitt hysteresis under 0.51% of the trip; whole-circuit figures in the README
+     - fixed: apparent hysteresis on the trip ramp 13.5 to 15.8% on average over 28 mismatch samples (it was 31 to 45% with the testbench's supply resistor), and every flag changes within 10 us of a settle step; figures in the README
    * - F3
      - A magnification of 2.2e6 was read from a 100 us transient fallback before a pA servo had settled.
      - serious
-     - The sign-off no longer sets a transient fallback. The magnification testbench ends the run without a value where M1 and M2 are more than 5% out of balance. Start-up at 0 C and VNW 1.8 V runs outside the sign-off.
+     - The sign-off no longer sets a transient fallback. The magnification testbench ends the run without a value where the servo's inputs are more than 50 mV apart. Start-up at 0 C and VNW 1.8 V runs outside the sign-off.
      - magnification row, ``coldstart`` testbench (``make blocks``)
-     - fixed; start-up at the least leaky point takes 1.66 ms at typical, 284 ms at slow and 72 us at fast (core and servo block runs)
+     - fixed; the magnification testbench now ends a run where the servo's inputs are more than 50 mV apart, and every point has a value (0.99 to 1.29, extracted core); start-up at the least leaky point takes 1.66 ms at typical, 284 ms at slow and 72 us at fast (core and servo block runs)
    * - F4
      - No corner reached 5 uA monitored.
      - serious
      - The monitor is 70 units of 2 um, which monitors 9.78 uA at fast, 100 C, VNW 1.2 V. The 5 nA testbenches print the target that they reach.
      - slope_span row, function at a 5 uA target
-     - fixed; see the README for the sign-off figures
+     - fixed: 9878 nA at fast, and no wrong flag state at a 5 uA target at fast
    * - F5
      - The 5.4 pF Miller capacitor took 3600 um2 and start-up at typical 495 us.
      - minor
      - The servo amplifier is biased from a leakage leg of 50 units like M2 plus the IREF floor, and compensated by 0.34 pF.
      - stability and start-up rows
-     - fixed in the block runs: phase margin at least 57.7 deg, start-up 342 us at worst; the servo's area fell from 5058 to 650 um2
+     - fixed: phase margin at least 47.2 deg with the extracted core, start-up 311 us at worst; the servo's area fell from 5058 to 650 um2
    * - F6
      - CI took 34 minutes with every transient held to 20 ns.
      - minor
@@ -138,13 +138,13 @@ The architecture was reviewed before design work by working concrete cases throu
      - serious
      - The monitor reaches 9.78 uA at fast, 100 C, VNW 1.2 V, and the sense input and copies carry 10 uA within 1.6%.
      - slope_span row, function at a 5 uA target, mirror testbench
-     - fixed in the block runs; whole-circuit figures in the README
+     - fixed: no wrong flag state at a 5 uA target at fast
    * - R12
      - The magnification budget allowed 16% of systematic trip error at typical.
      - serious
      - vd within 15 mV of vdr and magnification within 0.94 to 1.06 at typical, 27 C.
      - magnification row at typical
-     - fixed in the block runs: vd within -0.5 to +12.1 mV of vdr and magnification 0.988 to 0.992 at typical, 27 C
+     - fixed: magnification 0.99 to 1.05 at typical, 0.99 to 1.00 at 27 C (extracted core)
    * - R13
      - Three sense nodes and a growing overdrive made FLAG_LO fall at 17.7 to 19.8 us before any servo response.
      - serious
@@ -156,13 +156,13 @@ The architecture was reviewed before design work by working concrete cases throu
      - serious
      - The well-facing capacitance of vd1 and vd2 is balanced by tunnelling dummies (84.30 and 84.14 fF at VNW 1.5 V).
      - ``wellstep`` testbench, settle row
-     - open: within 3% after 77 us (up) and 110 us (down) at typical, limited by the servo's bias leg and not by the junctions (core and servo block runs)
+     - open: within 3% after 66 us (up) and 86 us (down) at typical with the extracted core; the flags change within 10 us, but the servo moves vg about 30 us after the step and a flag changes back, so the settle row reads 86 us at typical and 94 us at slow; attempts in doc/failures.rst under "Well step settling"
    * - R15
      - The widened monitor cannot reach a 150 nA target at typical, 27 C.
      - minor
      - The supply row holds VNW at 1.2, 1.5 and 1.8 V; a comparator resting at its threshold is shown separately as ``idd_rest_ua`` at a reachable target.
      - supply row
-     - built; see the README
+     - met: 1.74 to 2.23 uA; 0.23 uA with the 1x comparator at its threshold
    * - R16
      - A fixed cascode gate moved vd by about 94 mV between the corners.
      - minor

@@ -102,7 +102,7 @@ Each comparator makes its stage bias from a current of IREF that the mirror sink
 
 ## Building and testbenches
 
-The leaf cells are xschem schematics in `cells/`, netlisted by `make` with the kit's xschemrc into `build/`. The testbenches are plain ngspice decks in `benches/`, and the measurement code is the Python package `lkmon` with its pytest cases in `tests/`. Testbenches that place a target share `benches/target.inc`, which finds the temperature and the VNW range from the replica alone with the IP disabled. Every transient starts from the disabled state (EN rises from 2 to 3 us), and ramps and steps start 400 us later, once the servo has started. Transients in which a comparator switches are held to 50 ns steps. The pins are fed without series resistance and the reference line has 2 pF, because ngspice stopped with a too-small time step at a node fed through a resistor or at the reference pin (see "Transients stopped at a latch flip" in `doc/failures.rst`).
+The leaf cells are xschem schematics in `cells/`, netlisted by `make` with the kit's xschemrc into `build/`. The testbenches are plain ngspice decks in `benches/`, and the measurement code is the Python package `lkmon` with its pytest cases in `tests/`. Testbenches that place a target share `benches/target.inc`, which finds the temperature and the VNW range from the replica alone with the IP disabled. Every transient starts from the disabled state (EN rises from 2 to 3 us), and ramps and steps start 400 us later, once the servo has started. Transients in which a comparator switches are held to 50 ns steps. The pins are fed without series resistance, the reference line has 2 pF and the transients run at reltol 1e-4, because ngspice stopped with a too-small time step at a node fed through a resistor or at the reference pin (see "Transients stopped at a latch flip" in `doc/failures.rst`).
 
 Each run is one single-threaded ngspice process, so its wall time is its CPU time. The sign-off run of e9f2875 spent, per testbench (from the run folders' file times, including runs that ngspice stopped early):
 
@@ -137,7 +137,7 @@ The picture is made by `layout/render.py` from the GDS. The core's sign-off extr
 | ss, 1.2 V, 27 C, VNW 1.5 V, bcs | 1.000 | 67.1 deg (1.1 kHz) | -0.06 to +0.42% | 3.2, 3.8, 7.3 us |
 | ff, 1.2 V, 27 C, VNW 1.5 V, wcs | 1.000 | 64.8 deg (150 kHz) | -10.3 to +0.36% | 2.6, 3.2, 6.7 us |
 
-Two cases miss, both outside the currents that the crossing can monitor. At ff, 1.08 V and 100 C the sense chain is stepped from 7.07 to 3.54 nA, but at 100 C that corner monitors no less than about 0.5 uA, and FLAG_NOM and FLAG_LO stay high there, as the mirror copies read high at 100 C and a few nanoamperes (see the block runs below). At ff, 1.2 V, 100 C and 5.36 uA the 0.75x copy is 10.3% low while its comparator node is held far above its threshold by the clamp, where the copy's drain has no headroom; at its own threshold the node sits at mid-supply. Neither is mended.
+Two cases miss, both outside the currents that the crossing can monitor. At ff, 1.08 V and 100 C the sense chain is stepped from 7.07 to 3.54 nA, but at 100 C that corner monitors no less than about 0.5 uA, and FLAG_NOM and FLAG_LO stay high there, as the mirror copies read high at 100 C and a few nanoamperes (see the block runs below). At ff, 1.2 V, 100 C and 5.36 uA the 0.75x copy is 10.3% low while its comparator node is held far above its threshold by the clamp, where the copy's drain has no headroom; the copy was not measured at its own threshold there. Both cases are listed in `signoff/pending` and are not mended.
 
 ## Block runs
 
