@@ -22,7 +22,7 @@ The architecture was reviewed before design work by working concrete cases throu
    * - R2
      - A settle step that only just crossed the outer trips could miss them, the down step took about 20 us, and a 1 GOhm across the IREF source bled the window.
      - serious
-     - The settle testbench measures the 1x trip first and steps 2x centred on it. It reports the latest final transition and gives no value unless every flag changes after both edges. The comparator node is clamped. IREF is fed through 100 GOhm and 2 pF. Each flag's overdrive is printed.
+     - The settle testbench measures the 1x trip first and steps 2x centred on it. It reports the latest final transition and gives no value unless every flag changes after both edges. The comparator node is clamped. IREF is fed through 100 GOhm and 20 pF. Each flag's overdrive is printed.
      - settle row
      - built; every flag changes after both edges, and the row is open (see R14)
    * - R3
