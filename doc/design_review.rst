@@ -102,7 +102,7 @@ The architecture was reviewed before design work by working concrete cases throu
      - serious
      - The comparator makes its stage bias from a current of IREF that the mirror sinks from its bias diode, so each stage runs at about one window. A class B clamp holds the node within about 20 mV of its threshold.
      - trip testbench prints each flag's hysteresis, settle row at every corner, sense-chain testbench
-     - fixed: apparent hysteresis on the trip ramp 13.5 to 15.8% on average over 28 mismatch samples (it was 31 to 45% with the testbench's supply resistor), and every flag changes within 10 us of a settle step; figures in the README
+     - fixed: apparent hysteresis on the trip ramp 13.8 to 16.2% on average over 29 mismatch samples (it was 31 to 45% with the testbench's supply resistor), and every flag changes within 10 us of a settle step; figures in the README
    * - F3
      - A magnification of 2.2e6 was read from a 100 us transient fallback before a pA servo had settled.
      - serious
@@ -120,7 +120,7 @@ The architecture was reviewed before design work by working concrete cases throu
      - minor
      - The servo amplifier is biased from a leakage leg of 50 units like M2 plus the IREF floor, and compensated by 0.34 pF.
      - stability and start-up rows
-     - fixed: phase margin at least 47.2 deg with the extracted core, start-up 311 us at worst; the servo's area fell from 5058 to 650 um2
+     - fixed: phase margin at least 47.2 deg with the extracted core, start-up 319 us at worst; the servo's area fell from 5058 to 650 um2
    * - F6
      - CI took 34 minutes with every transient held to 20 ns.
      - minor

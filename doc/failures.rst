@@ -120,7 +120,7 @@ Comparator ramp gap at 1%/us
    At a 5 nA target the comparator's rising and falling trips on a 1%/us input ramp are 5.3 to 8.4% apart (0.1%/us: 1.2 to 1.7%), because it needs about 0.5 fC to switch, almost all through the coupling of the node and the inverter's output. Inverter bias 1.5 and 2 times gave no change, and halving the coupling devices gave 5.34% on an earlier version. The trip testbench ramps slowly enough and takes the mean of both trips. This is open.
 
 Transients stopped at a latch flip
-   With the second cut's comparators in the whole circuit, transients stopped with a too-small time step at node vdd, mostly within microseconds of the enable edge, and the operating point failed with every node at nan at two magnification points. In the sign-off run of e9f2875 this left 16 of 30 trip samples, the settle, supply and fast start-up runs and the slow and fast function runs without a value. A 50 ns step limit, a 100 pF decoupling capacitor at vdd, gmin at 1e-15, a 2 us enable edge, reltol 1e-4 and trtol 1 each mended some runs and not others (4 of 10 trip samples still stopped with trtol 1, 2 of 10 with reltol 1e-4). The supply came through 10 Ohm and the well and EN through 1 kOhm, and without them the same trip samples, the failed magnification point and the settle run go through. Supply, well and static pins are now fed directly, and the supply current is read from a zero-volt source. In the next sign-off run (ba9dfca) three trip samples, the fast start-up and a ramp run still stopped at the reference pin within 50 ns of the enable edge. Whether a run stopped there changed with any small change of the deck, such as the transient's end time. With the reference line at 2 pF and EN rising over 1 us, two trip samples, the typical start-up and the fast settle run still stopped at the reference pin (run of 1f6dc95). On those four runs, reltol 1e-4, a 1e13 Ohm shunt at every node and 20 pF on the reference line each ran through, and gmin at 1e-15 did not. The transient testbenches now set reltol 1e-4 for each transient and return to the default after it. Set for the whole sign-off, it held the slow corner's magnification and slope runs over 14 minutes in their dc solutions, so the dc searches keep the default. With reltol 1e-4 the supply testbench's run at the 1x threshold still stopped at the reference pin 100 us after enable, where the comparator rests at its threshold; 20 pF on the reference line let it through, a 1e13 Ohm shunt did not, and the reference line now has 20 pF.
+   With the second cut's comparators in the whole circuit, transients stopped with a too-small time step at node vdd, mostly within microseconds of the enable edge, and the operating point failed with every node at nan at two magnification points. In the sign-off run of e9f2875 this left 16 of 30 trip samples, the settle, supply and fast start-up runs and the slow and fast function runs without a value. A 50 ns step limit, a 100 pF decoupling capacitor at vdd, gmin at 1e-15, a 2 us enable edge, reltol 1e-4 and trtol 1 each mended some runs and not others (4 of 10 trip samples still stopped with trtol 1, 2 of 10 with reltol 1e-4). The supply came through 10 Ohm and the well and EN through 1 kOhm, and without them the same trip samples, the failed magnification point and the settle run go through. Supply, well and static pins are now fed directly, and the supply current is read from a zero-volt source. In the next sign-off run (ba9dfca) three trip samples, the fast start-up and a ramp run still stopped at the reference pin within 50 ns of the enable edge. Whether a run stopped there changed with any small change of the deck, such as the transient's end time. With the reference line at 2 pF and EN rising over 1 us, two trip samples, the typical start-up and the fast settle run still stopped at the reference pin (run of 1f6dc95). On those four runs, reltol 1e-4, a 1e13 Ohm shunt at every node and 20 pF on the reference line each ran through, and gmin at 1e-15 did not. The transient testbenches now set reltol 1e-4 for each transient and return to the default after it. Set for the whole sign-off, it held the slow corner's magnification and slope runs over 14 minutes in their dc solutions, so the dc searches keep the default. With reltol 1e-4 the supply testbench's run at the 1x threshold still stopped at the reference pin 100 us after enable, where the comparator rests at its threshold; 20 pF on the reference line let it through, a 1e13 Ohm shunt did not, and the reference line now has 20 pF. In the sign-off run of f979da8 every run went through but trip sample 14, which stopped at the reference pin 486 us into its ramp, where a flag switches. This is open.
 
 Flags at enable
    About 25 us after enable at a 9 nA target, all three flags rise for about 4 us and fall again, before the monitored current has reached its final value. The window side settles later than the copies, whose sense stage has a floor from IREF. The function, trip and settle testbenches judge their ramps from 400 us after enable. This is open.

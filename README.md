@@ -26,24 +26,26 @@ The design is a second cut at transistor level. The magnifier core is drawn in M
 
 ## Results
 
-The table summarises the sign-off run of `.ci/run` on a clean clone of revision 1f6dc95, with the extracted core, the other blocks' schematics and the kit's corner and mismatch models. Its verdict was SIGNOFF FAIL, because two trip samples, the typical start-up run and the fast settle run stopped with a too-small time step during the enable edge, and those rows were no longer on the list of open items. Every row that is not met is on the list of open items in `signoff/pending`.
+The table summarises the sign-off run of `.ci/run` on a clean clone of revision f979da8, with the extracted core, the other blocks' schematics and the kit's corner and mismatch models. Its verdict was SIGNOFF FAIL, because trip sample 14 stopped with a too-small time step 486 us into its ramp and the trip rows were not yet on the list of open items; they are now. Every row that is not met is on the list of open items in `signoff/pending`.
 
 | Row | Limit | Value | Corner | Source | Status |
 |---|---|---|---|---|---|
 | Magnification | 0.75 to 1.33 | 0.99 to 1.05 (typical), 1.00 to 1.29 (slow), 0.99 to 1.02 (fast) | every corner, 0 to 100 C, VNW 1.2 to 1.8 V, IREF 5 nA and 5 uA | extraction (core) | met |
 | Slope, 5 nA to 5 uA | 0.9 to 1.1 | 0.989 to 1.011 | slow (worst) | extraction (core) | met |
 | Top of the monitored span (project row) | at least 5000 nA | 9878 nA | fast | extraction (core) | met |
-| Trip of each flag, mean and 3 sigma | -35 to 35% | -23.7 to +29.2% (28 of 30 samples) | typical | extraction (core) | met where the samples ran |
-| Trip ratios, mean and 3 sigma | -10 to 10% | -4.9 to +5.1% (28 of 30 samples) | typical | extraction (core) | met where the samples ran |
-| Settle after a 2x step | at most 20 us | 86 us (typical), 94 us (slow) | slow | extraction (core) | open, see below |
+| Trip of each flag, mean and 3 sigma | -35 to 35% | -20.0 to +24.1% (29 of 30 samples) | typical | extraction (core) | open, one sample stopped in ngspice |
+| Trip ratios, mean and 3 sigma | -10 to 10% | -5.1 to +5.6% (29 of 30 samples) | typical | extraction (core) | open, as the trip rows |
+| Settle after a 2x step | at most 20 us | 86 us (typical), 94 us (slow), 21.6 us (fast) | slow | extraction (core) | open, see below |
 | Supply current, 150 nA target | at most 5 uA | 1.74 to 2.23 uA at VNW 1.2 to 1.8 V | typical | extraction (core) | met |
 | Wrong flag states, typical | 0 | 0 | typical | extraction (core) | met |
-| Wrong flag states, every corner | 0 | 0 | every corner | extraction (core) | met |
+| Wrong flag states, every corner | 0 | 0, with a 5 uA target at fast as well | every corner | extraction (core) | met |
 | Phase margin | at least 45 deg | 47.2 deg | fast, 100 C, VNW 1.2 V | extraction (core) | met |
-| Start-up | at most 500 us | 311 us (slow), 86 us (fast) | slow | extraction (core) | met where the runs ran |
+| Start-up | at most 500 us | 319 us (typical), 311 us (slow), 86 us (fast) | typical | extraction (core) | met |
 | Model against transistors | -10 to 10% | | | | not built |
 
-The drawn core passes its own sign-off (`signoff/lkm_core.toml`): no DRC error, an LVS match, the monitor against M1 within 0.998 to 1.003 at every corner on the extracted netlist, and the centroids of M1 and M2 within 0.05 um of each other. The replica drain at 0 V instead of `vdr` gives a magnification of 0.50 to 0.67 at the typical corner (magnification testbench, `ratio_drain_zero`, reported and not judged). The supply current with the 1x comparator resting at its threshold is 0.23 uA at an 8.4 nA target (`idd_rest_ua`).
+The mean apparent hysteresis of the trip ramps is 13.8 to 16.2%, which the trip error takes out as the mean of the rising and falling trips. The stretch rows are printed and gate nothing: the magnification is outside 0.85 to 1.15 at slow, 0 C, VNW 1.8 V (1.29), and the flags are valid 146 to 608 us after enable on a supply ramp against 50 us.
+
+The drawn core passes its own sign-off (`signoff/lkm_core.toml`): no DRC error, an LVS match, the monitor against M1 within 0.998 to 1.003 at every corner on the extracted netlist, and the centroids of M1 and M2 within 0.05 um of each other. The replica drain at 0 V instead of `vdr` gives a magnification of 0.50 to 0.67 at the typical corner (magnification testbench, `ratio_drain_zero`, reported and not judged). The supply current with the 1x comparator resting at its threshold is 0.17 uA at an 8.4 nA target (`idd_rest_ua`).
 
 The settle row is limited by the servo. After a 2x well step the flags change within 5 us (up) and 10 us (down), but the servo's response to the step moves `vg` by up to 20 mV about 30 us later, and FLAG_HI (up) or FLAG_LO (down) changes back for about 40 us. The attempts to shorten it are recorded in `doc/failures.rst` under "Well step settling".
 
@@ -104,19 +106,19 @@ Each comparator makes its stage bias from a current of IREF that the mirror sink
 
 The leaf cells are xschem schematics in `cells/`, netlisted by `make` with the kit's xschemrc into `build/`. The testbenches are plain ngspice decks in `benches/`, and the measurement code is the Python package `lkmon` with its pytest cases in `tests/`. Testbenches that place a target share `benches/target.inc`, which finds the temperature and the VNW range from the replica alone with the IP disabled. Every transient starts from the disabled state (EN rises from 2 to 3 us), and ramps and steps start 400 us later, once the servo has started. Transients in which a comparator switches are held to 50 ns steps. The pins are fed without series resistance, the reference line has 20 pF and the transients run at reltol 1e-4, because ngspice stopped with a too-small time step at a node fed through a resistor or at the reference pin (see "Transients stopped at a latch flip" in `doc/failures.rst`).
 
-Each run is one single-threaded ngspice process, so its wall time is its CPU time. The sign-off run of e9f2875 spent, per testbench (from the run folders' file times, including runs that ngspice stopped early):
+Each run is one single-threaded ngspice process, so its wall time is its CPU time. The sign-off run of f979da8 took 21.5 minutes on 8 cores and spent, per testbench (from the run folders' file times, with eight runs sharing the cores):
 
 | Testbench | Runs | Total (min) | Longest run (s) |
 |---|---|---|---|
-| magnification | 27 | 12.8 | 177 |
-| slope | 3 | 1.5 | 38 |
-| trip | 30 | 50.9 | 473 |
-| settle | 3 | 1.8 | 44 |
-| supply | 1 | 3.7 | 223 |
-| function | 3 | 7.2 | 186 |
-| stability | 12 | 6.8 | 68 |
-| startup | 3 | 9.7 | 236 |
-| ramp | 3 | 5.1 | 231 |
+| magnification | 27 | 8.6 | 42 |
+| slope | 3 | 1.2 | 28 |
+| trip | 30 | 65.7 | 146 |
+| settle | 3 | 12.7 | 270 |
+| supply | 1 | 3.8 | 229 |
+| function | 3 | 12.6 | 343 |
+| stability | 12 | 7.2 | 67 |
+| startup | 3 | 11.9 | 244 |
+| ramp | 3 | 11.8 | 239 |
 
 ## Layout
 
@@ -177,12 +179,12 @@ The barrier lowering is above the 40 mV/V that the magnification budget assumed,
 
 ## Span of the monitored current
 
-The slope testbench sweeps 0 to 100 C at VNW 1.2, 1.5 and 1.8 V (sign-off run of e9f2875, schematic). Each corner is judged over the part of 5 nA to 5 uA that it reaches, and the three corners together cover the whole range.
+The slope testbench sweeps 0 to 100 C at VNW 1.2, 1.5 and 1.8 V (sign-off run of f979da8, extracted core). Each corner is judged over the part of 5 nA to 5 uA that it reaches, and the three corners together cover the whole range.
 
 | Corner | Lowest (nA) | Highest (nA) | Slope over the reached part of 5 nA to 5 uA |
 |---|---|---|---|
-| typical | 0.50 | 884 | 0.987 to 0.996 |
-| slow | 0.013 | 53.7 | 0.989 to 1.011 |
-| fast | 11.7 | 9774 | 0.992 to 0.996 |
+| typical | 0.50 | 886 | 0.995 to 0.997 |
+| slow | 0.013 | 53.9 | 0.989 to 1.011 |
+| fast | 11.7 | 9878 | 0.993 to 0.996 |
 
 The fast corner's lowest point is 11.7 nA, so the testbenches that place a 5 nA target run there at the lowest target the corner reaches (about 18 to 21 nA, printed as `target_na`).
