@@ -46,7 +46,6 @@ if $feasible = 1
   alter @vwell[pwl] = [ 0 $vnwstart 400u $vnwstart 700u $vnwstop 720u $vnwstop 1020u $vnwstart ]
   option reltol = 1e-4
   tran 0.2u 1020u 0 50n
-  option reltol = 1e-3
   let leak = abs(@n.xrep.nsg13_lv_pmos[ids]) / 1000
   let target = leak * 0 + $target
   wrdata function_top.txt leak target v(flag_hi) v(flag_nom) v(flag_lo) v(vdd)

@@ -55,7 +55,6 @@ alter vwell dc = $vnwlow
 alter @vwell[pwl] = [ 0 $vnwlow 400u $vnwlow 400.1u $vnwhigh 500u $vnwhigh 500.1u $vnwlow 600u $vnwlow ]
 option reltol = 1e-4
 tran 0.1u 600u 0 50n
-option reltol = 1e-3
 let leak = abs(@n.xrep.nsg13_lv_pmos[ids]) / 1000
 wrdata settle_step.txt leak v(flag_hi) v(flag_nom) v(flag_lo) v(vdd) v(xdut.vg)
 .endc

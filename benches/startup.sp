@@ -29,13 +29,10 @@ alter vwell dc = $vnwstart
 * the enable edge, and the dc searches at the slow corner are too slow at 1e-4
 option reltol = 1e-4
 tran 0.2u 700u 0 50n
-option reltol = 1e-3
 let servo = abs(@n.xdut.xmirror.xms.nsg13_hv_nmos[ids])
 wrdata startup_low.txt servo v(flag_hi) v(flag_nom) v(flag_lo) v(vdd)
 alter vwell dc = $vnwstop
-option reltol = 1e-4
 tran 0.2u 700u 0 50n
-option reltol = 1e-3
 let servo = abs(@n.xdut.xmirror.xms.nsg13_hv_nmos[ids])
 wrdata startup_high.txt servo v(flag_hi) v(flag_nom) v(flag_lo) v(vdd)
 .endc

@@ -52,7 +52,6 @@ alter ven dc = 0
 alter iref dc = $threshold
 option reltol = 1e-4
 tran 0.2u 800u 0 50n
-option reltol = 1e-3
 let idd = i(vidd)
 meas tran iddrest avg idd from=790u to=800u
 let shown = iddrest * 1e6

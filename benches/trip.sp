@@ -29,7 +29,6 @@ alter @vwell[pwl] = [ 0 $vnwstart 400u $vnwstart 550u $vnwstop 560u $vnwstop 710
 * the enable edge, and the dc searches at the slow corner are too slow at 1e-4
 option reltol = 1e-4
 tran 0.2u 710u 0 50n
-option reltol = 1e-3
 let leak = abs(@n.xrep.nsg13_lv_pmos[ids]) / 1000
 let target = leak * 0 + $target
 wrdata trip.txt leak target v(flag_hi) v(flag_nom) v(flag_lo) v(vdd)

@@ -30,7 +30,6 @@ alter @vwell[pwl] = [ 0 $vnwstart 400u $vnwstart 400.1u $vnwstop 600u $vnwstop 6
 * the enable edge, and the dc searches at the slow corner are too slow at 1e-4
 option reltol = 1e-4
 tran 0.1u 800u 0 50n
-option reltol = 1e-3
 let monitored = abs(@n.xdut.xmirror.xms.nsg13_hv_nmos[ids])
 let leak = abs(@n.xrep.nsg13_lv_pmos[ids]) / 1000
 wrdata wellstep.txt monitored leak v(xdut.vg)
