@@ -27,6 +27,12 @@ Gate tunnelling of the off pair device
 Dummies counted against M1's own edges
    The tunnelling dummies on vd1 were cut from 150 to 138.5 gate edges, so that the channels of M1 and M2 would carry equal currents at slow, 0 C and VNW 1.8 V. The magnification at slow and VNW 1.8 V then rose from 1.19 to 1.31 to 1.78 to 1.91 at 0 C, and from 1.05 to 1.07 to 1.48 to 1.51 at 100 C (magnification testbench, schematic, IREF 5 nA and 5 uA). With 150 edges the servo holds M1's channel short of M2's by the tunnelling of M1's own 15 drain edges, and the monitor's channel is short by the same share, which cancels the tunnelling of the monitor's own 70 drain edges. The 150 edges were restored.
 
+Larger servo pair mirror
+   The servo's NMOS pair mirror (75 um by 0.5 um each) contributes about 4.4% sigma of the trip error at typical (ten seeds, mismatch in the servo alone, dc). Four times its area at the same W/L (150 um by 1 um) lowered the phase margin at fast, 100 C, VNW 1.2 V to 25.5 deg, because the d1 node's pole moved down with its gate capacitance (stability testbench, extracted core). The mirror was kept at 75 um by 0.5 um.
+
+Junction stand-in of the sense chain testbench
+   The sense chain testbench put the monitor cascode's drain junction on dm as an off PMOS with its gate at VDD. At fast and 100 C that device leaked more than the 3.54 nA step, so no flag fell in the crossing runs. Its channel is now shorted (all terminals on dm but the well).
+
 Trip points from a DC sweep
    A DC sweep of VNW stopped where a flag switched, because the Schmitt stage has no DC solution near its fold and ngspice cannot step across it. The trip, settle and supply testbenches take their trip points from slow ramps, up and back down, and every DC sweep of a search runs with IREF at 5 uA, where no flag switches.
 
