@@ -182,7 +182,7 @@ for {set row 1} {$row <= 15} {incr row} {
     draw_tracks $row $y
 }
 
-# remaining dummies, and the junction device at the end of the first three rows
+# remaining dummies, and the junction device, 5.14 um tall, beside the first three of their rows
 set junction_w 5.14
 set junction_x [expr {$right_end - [island_width 1]}]
 set row 16
@@ -201,7 +201,8 @@ while {[llength $pending] > 0} {
 set top [expr {[row_y [lindex $dummy_rows end]] + 2.55}]
 
 # m1 over the bare well on vd2 makes up for the longer wiring of vd1 to the well
-# its length was set from the extracted well capacitance of both nodes
+# its length was set from the extracted well capacitance of both nodes, with the junctions of the
+# devices whose source and drain share a net counted once
 set trim_length 9.0
 set trim_bottom [row_y 1]
 rect m1 -0.58 $trim_bottom 0.6 [expr {$trim_bottom + $trim_length}]
