@@ -2,9 +2,9 @@ CELLS := lkm_core lkm_servo lkm_mirror lkm_comp
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists deps test signoff check device function blocks crossings layout clean
+.PHONY: all netlists deps test signoff check device function blocks crossings layout sweep trim clean
 
-all: netlists
+all: netlists build/lkmon.osdi
 
 netlists: $(NETLISTS)
 
@@ -13,6 +13,11 @@ build/%.spice: cells/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.spice > $@
+
+# the verilog-a model, compiled for ngspice
+build/lkmon.osdi: model/lkmon.va
+	@mkdir -p build
+	openvaf $< -o $@
 
 layout: build/lkm_core.gds
 
@@ -50,6 +55,16 @@ blocks: all layout
 CROSSINGS := slow_cold_high,fast_hot_low,slow_mos_fast_rc,fast_mos_slow_rc
 crossings: all layout
 	signoff sim benches/crossings.toml core stability mirror chain --corner $(CROSSINGS)
+
+# the model over 0 to 100 C in 5 C and VNW 1.2 to 1.8 V in 50 mV at each corner, outside ci,
+# from the cards that the model testbench fits, into build/sweep/model_grid.csv
+sweep: all layout
+	signoff sim signoff/lkmon.toml model --corner typical,slow,fast -j 3
+	python3 benches/sweep.py
+
+# the whole circuit's 1x trip at each trim code, typical corner, outside ci
+trim: all layout
+	signoff sim benches/blocks.toml trim --corner typical --at code=0,1,2,3,4,5,6,7 -j 4
 
 # whole circuit over a leakage ramp at typical, with its plot
 function: all deps

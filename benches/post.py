@@ -45,6 +45,14 @@ def trip():
         show(name, value)
 
 
+def trim():
+    """The 1x trip of the model testbench's ramp deck, run alone at one trim code."""
+    record = after(table("model_trip.txt", ["leak", "nom", "vdd", "vnw"]), RAMP_START)
+    rising, falling, mean = lkmon.ramp_trips(record["leak"], {"nom": record["nom"]}, record["vdd"][0])["nom"]
+    show("nom_hysteresis_pct", 100 * (rising / falling - 1))
+    show("nom_trip_na", mean * 1e9)
+
+
 def settle():
     sweep = after(table("settle_sweep.txt", ["leak", *FLAGS, "vdd"]), RAMP_START)
     step = table("settle_step.txt", ["leak", *FLAGS, "vdd", "vg"])
@@ -150,4 +158,4 @@ def slope():
 
 
 if __name__ == "__main__":
-    {"trip": trip, "settle": settle, "function": function, "startup": startup, "ramp": ramp, "slope": slope, "wellstep": wellstep, "coldstart": coldstart}[sys.argv[1]]()
+    {"trip": trip, "settle": settle, "function": function, "startup": startup, "ramp": ramp, "slope": slope, "wellstep": wellstep, "coldstart": coldstart, "trim": trim}[sys.argv[1]]()
