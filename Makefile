@@ -2,7 +2,7 @@ CELLS := lkm_core lkm_servo lkm_mirror lkm_comp
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists deps test signoff check device function blocks crossings layout sweep trim clean
+.PHONY: all netlists deps test signoff check device function blocks crossings layout sweep trim area plots clean
 
 all: netlists build/lkmon.osdi
 
@@ -66,10 +66,26 @@ sweep: all layout
 trim: all layout
 	signoff sim benches/blocks.toml trim --corner typical --at code=0,1,2,3,4,5,6,7 -j 4
 
+# area: the drawn core from its gds, the other blocks estimated from their devices
+area: all layout
+	python3 benches/area.py
+
 # whole circuit over a leakage ramp at typical, with its plot
-function: all deps
+function: all layout deps
 	signoff sim signoff/lkmon.toml function --corner typical
-	python3 benches/plot_function.py build/signoff/lkmon.sim.function/spec/function/typical/function.txt doc/function_typical.png
+	python3 doc/plots.py function build/signoff/lkmon.sim.function/spec/function/typical/function.txt "make function at $(REVISION)" doc/function_typical.png
+
+# the datasheet's plots: from the folders of a sign-off run (RUN, the project folder that ran it,
+# and LABEL, which names the run), the model grid of make sweep and the runs of make trim
+REVISION := $(shell git rev-parse --short HEAD 2>/dev/null)
+RUN ?= .
+LABEL ?= sign-off run of $(REVISION)
+TRIM_LABEL ?= make trim at $(REVISION)
+plots: deps
+	python3 doc/plots.py function $(RUN)/build/signoff/lkmon/spec/function/typical/function.txt "$(LABEL)" doc/flags_typical.png
+	python3 doc/plots.py magnification $(RUN)/build/signoff/lkmon/spec/values.csv build/sweep/model_grid.csv "$(LABEL)" doc/magnification.png
+	python3 doc/plots.py trim build/signoff/blocks.sim.trim/spec/trim "$(TRIM_LABEL)" doc/trim.png
+	python3 doc/plots.py settle $(RUN)/build/signoff/lkmon/spec/settle/slow/settle_step.txt "$(LABEL)" doc/settle_slow.png
 
 clean:
 	rm -rf build

@@ -48,7 +48,6 @@ alter @vwell[pwl] = [ 0 $vnwstart 400u $vnwstart 700u $vnwstop 710u $vnwstop 101
 option reltol = 1e-4
 tran 0.2u 1010u 0 50n
 let leak = abs(@n.xrep.nsg13_lv_pmos[ids]) / 1000
-echo "code = $&code"
 wrdata model_trip.txt leak v(flag_nom) v(vdd) v(vnw)
 .endc
 .end
