@@ -71,8 +71,8 @@ The architecture was reviewed before design work by working concrete cases throu
      - The drain-potential share of the magnification budget assumed under 40 mV/V of barrier lowering at L = 0.13 um.
      - minor
      - The barrier lowering is measured and recorded, and a magnification run with the replica drain at 0 V reports the sensitivity.
-     - device testbench, README
-     - built; the drain-at-0-V figures are in the README
+     - device testbench, README, datasheet
+     - built; the drain-at-0-V figures (0.496 to 0.678) are in the README and the datasheet
    * - C1
      - A cascode gate voltage made from IREF, which spans 1000:1, moves vd by about 240 mV, and the magnification testbench named no IREF.
      - serious
@@ -120,7 +120,7 @@ The architecture was reviewed before design work by working concrete cases throu
      - minor
      - The servo amplifier is biased from a leakage leg of 50 units like M2 plus the IREF floor, and compensated by 0.34 pF.
      - stability and start-up rows
-     - fixed: phase margin at least 47.2 deg with the extracted core, start-up 319 us at worst; the servo's area fell from 5058 to 650 um2
+     - fixed: phase margin at least 47.2 deg with the extracted core, start-up 319 us at worst; the servo's gate and plate area fell from 5058 to 650 um2, and the datasheet gives every block's area (make area)
    * - F6
      - CI took 34 minutes with every transient held to 20 ns.
      - minor

@@ -130,3 +130,21 @@ Transients stopped at a latch flip
 
 Flags at enable
    About 25 us after enable at a 9 nA target, all three flags rise for about 4 us and fall again, before the monitored current has reached its final value. The window side settles later than the copies, whose sense stage has a floor from IREF. The function, trip and settle testbenches judge their ramps from 400 us after enable. This is open.
+
+Sense-chain sweep from the low end
+   The model testbench first swept the sense chain's current up from 0.6 times IREF. At the slow corner, 0 C and 5 nA the operating point at that start failed (gmin and source stepping, then the transient fallback stopped with a too-small time step), and the up sweep gave no trip. The chain is now swept in one DC sweep from 2 times IREF down to 0.4 times and back up, by a behavioural source of the sweep variable's magnitude, so that each point starts from the one before and the operating point is found where every flag is high.
+
+Trip offsets fitted where no target can trip
+   The first fit of the sense chain's trip offsets took references where all three flags could be reached at 0, 50 and 100 C. At the slow corner that left only 100 C, and the model's 1x trip at the transistors' point (58 C, 5 nA) was 4.1% below theirs. With up to three references per temperature over what the corner monitors at each of 0, 25, 50, 75 and 100 C, it was 1.6% below (model testbench runs outside the sign-off, with 100 us ramps).
+
+Model compared with a fast ramp
+   The transistors' 1x trip first came from VNW ramps of 100 us each way. At the slow corner the rising and falling trips were 5% apart the wrong way (rising below falling), and their mean was 1.9% above that of ramps of 300 us (4.5% apart), so the ramp's speed, not the circuit's static trip, set part of the comparison. The testbench now ramps in 300 us each way, and the model's trip is within 0.2% of the transistors' at every corner (model testbench, extraction, sign-off run of 1fa16a4).
+
+Current probe of the compiled model
+   A Verilog-A input that read its current as the flow of a zero-volt branch compiled with OpenVAF but read 0 in ngspice. The model's current inputs, IREF and REP, now sink their current through 1 kOhm and 1 Ohm and read it from the voltage.
+
+Magnification at slow, 0 C, VNW 1.8 V (stretch row)
+   The stretch row holds the magnification within 0.85 to 1.15; the whole circuit gives 1.17 at IREF 5 nA and 1.29 at 5 uA at the slow corner, 0 C, VNW 1.8 V, where the design value of the monitored current is 9.9 pA. The sense stage's follower MF carries the whole IREF floor, so at a high reference dm falls to millivolts (37 mV at 5 nA, 0.07 mV at 5 uA), and MF's thin-oxide gate then leaks up to 1.3 pA from g into dm, 13% of the sensed current. Inside the core the monitor's own channel carries 0.65 of the design value and its gate-drain tunnelling adds 4.5 pA; the tunnelling dummies cancel that at vd1's potential, but the short cascode's barrier lowering leaves the monitor's drain about 50 mV below vd1, and the core alone gives about 1.10 (operating points of the magnification testbench's deck, extraction). Three changes of the mirror were tried at that point: no floor (1.109 at 5 uA, but the sense stage's second state at 5 nA, 0.176), a floor of IREF/16 (the second state again at 5 nA, 1.209 at 5 uA), and the floor passed into g through a thick-oxide NMOS whose gate is dm, so that it stops once dm sits a threshold above g (1.103 to 1.109 there, 0.996 to 1.052 at eight of the nine slow points, but a second, railed DC solution of the servo at 0 C, VNW 1.2 V, IREF 5 nA, where the present design converges). None was kept; typical, fast and the binding rows were not run with them. What limits the row is the floor through the follower at picoampere leakage together with the monitor's tunnelling at a drain below vd1.
+
+Flags valid after a supply ramp (stretch row)
+   The stretch row asks for valid flags within 50 us of enable on a supply ramp at the 5 nA target; the ramp testbench gives 146 to 608 us. Traced at the slow corner at 0.55x of the target: during the ramp the servo's output starts low and pulls vg to 0.32 V, the monitor floods (150 times its final current at 70 us), and all three flags rise for about 40 us; vg then slews past its final value and the servo recovers by recharging d2 and the Miller-loaded node with the pair's own sub-nanoampere leakage, within 1% at 627 us (ramp testbench, extraction). A power-on hold of vg and the servo output, released when a MIM node charged by one unit of the IREF floor rose, gave 620 us instead of 608 us, because the floor's diode node lags VDD and the hold ended during the ramp. It was not kept. What limits the row is the servo's large-signal recovery at the leakage's own current; even a working hold is bounded by the start-up from EN, 86 to 319 us, six times the row.

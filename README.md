@@ -26,7 +26,7 @@ The design is a second cut at transistor level. The magnifier core is drawn in M
 
 ## Results
 
-The table summarises the sign-off run of `.ci/run` on a clean clone of revision f979da8, with the extracted core, the other blocks' schematics and the kit's corner and mismatch models. Its verdict was SIGNOFF FAIL, because trip sample 14 stopped with a too-small time step 486 us into its ramp and the trip rows were not yet on the list of open items; they are now. Every row that is not met is on the list of open items in `signoff/pending`.
+The table summarises the sign-off run of `.ci/run` on a clean clone of revision 1fa16a4, with the extracted core, the other blocks' schematics and the kit's corner and mismatch models. Its verdict was SIGNOFF OPEN for `signoff/lkmon.toml` (every failing item is on the list of open items in `signoff/pending`) and SIGNOFF PASS for the drawn core. The transistor figures are the same as in the run of f979da8, since no circuit or testbench of those rows changed. The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical and maximum, and agrees with this table.
 
 | Row | Limit | Value | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -41,13 +41,28 @@ The table summarises the sign-off run of `.ci/run` on a clean clone of revision 
 | Wrong flag states, every corner | 0 | 0, with a 5 uA target at fast as well | every corner | extraction (core) | met |
 | Phase margin | at least 45 deg | 47.2 deg | fast, 100 C, VNW 1.2 V | extraction (core) | met |
 | Start-up | at most 500 us | 319 us (typical), 311 us (slow), 86 us (fast) | typical | extraction (core) | met |
-| Model against transistors | -10 to 10% | | | | not built |
+| Model's 1x trip against the transistors' | -10 to 10% | -0.16% (typical), +0.19% (slow), +0.10% (fast) | every corner | model and extraction (core) | met |
+| Model's magnification at 27 C, VNW 1.5 V (project row) | 0.95 to 1.05 | 0.997 | typical | model fitted on extraction (core) | met |
 
-The mean apparent hysteresis of the trip ramps is 13.8 to 16.2%, which the trip error takes out as the mean of the rising and falling trips. The stretch rows are printed and gate nothing: the magnification is outside 0.85 to 1.15 at slow, 0 C, VNW 1.8 V (1.29), and the flags are valid 146 to 608 us after enable on a supply ramp against 50 us.
+The mean apparent hysteresis of the trip ramps is 13.8 to 16.2%, which the trip error takes out as the mean of the rising and falling trips. The stretch rows are printed and gate nothing: the magnification is outside 0.85 to 1.15 at slow, 0 C, VNW 1.8 V (1.29), and the flags are valid 146 to 608 us after enable on a supply ramp against 50 us. What limits each, and the changes that were tried, are recorded in `doc/failures.rst` under "Magnification at slow, 0 C, VNW 1.8 V (stretch row)" and "Flags valid after a supply ramp (stretch row)". The drawn core measures 1454 um2; with the other blocks estimated from their devices (`make area`), the monitor takes about 0.116 mm2, most of it the mirror's reference side (see the datasheet's area table).
 
 The drawn core passes its own sign-off (`signoff/lkm_core.toml`): no DRC error, an LVS match, the monitor against M1 within 0.998 to 1.003 at every corner on the extracted netlist, and the centroids of M1 and M2 within 0.05 um of each other. The replica drain at 0 V instead of `vdr` gives a magnification of 0.50 to 0.67 at the typical corner (magnification testbench, `ratio_drain_zero`, reported and not judged). The supply current with the 1x comparator resting at its threshold is 0.17 uA at an 8.4 nA target (`idd_rest_ua`).
 
 The settle row is limited by the servo. After a 2x well step the flags change within 5 us (up) and 10 us (down), but the servo's response to the step moves `vg` by up to 20 mV about 30 us later, and FLAG_HI (up) or FLAG_LO (down) changes back for about 40 us. The attempts to shorten it are recorded in `doc/failures.rst` under "Well step settling".
+
+## Behavioural model
+
+`model/lkmon.va` is a continuous Verilog-A model without events, compiled by `make` with OpenVAF into `build/lkmon.osdi`. It has the IP's ports plus REP, which sinks the replica leakage as a current, and maps the leakage, VDD, VNW, IREF, TRIM, EN and the temperature to the three flag voltages, `VDD/2 (1 + tanh(ln(X Irep / (1000 Wk tau (1 + dk) IREF)) / w))`. The model testbench (`benches/model.py`, the row `model`) fits the magnification surface `X(T, VNW)` from the core and servo, and the trip offsets `dk` and the trim step from the mirror and comparators, in block runs at each corner through the cells that the sign-off gives; then it runs one 1x trip of the whole circuit and the compiled model at the same point and prints the difference. `make sweep` runs the fitted model over 0 to 100 C and VNW 1.2 to 1.8 V at each corner. The equations, the fitted figures and the sweep are in the datasheet.
+
+## Planted faults
+
+Each fault is a patch that the sign-off applies to a copy of the project, whose first lines say that it is a deliberate test bug:
+
+| Fault | Slip | Row that must fail | Configuration |
+|---|---|---|---|
+| `tests/faults/half_nominal_copy.patch` | the 1x copy drawn with one finger | `function_typical` | `signoff/lkmon.toml` |
+| `tests/faults/pair_nine_to_one.patch` | every pair row with one M2 unit drawn as a dummy, so the pair is 9:1 | `model_centre` (0.896 with the fault) | `signoff/lkmon.toml` |
+| `tests/faults/m1_at_row_end.patch` | M1 swapped with the last M2 unit of the first row | `centroid` | `signoff/lkm_core.toml` |
 
 ## Commands
 
@@ -68,6 +83,10 @@ The project needs the sign-off command `signoff`, which judges every row of `sig
     make device     # the kit's PMOS at L = 0.13 um, each corner
     make blocks     # block testbenches outside the sign-off, each corner
     make crossings  # each block's shortest testbench where the corner ranges cross
+    make sweep      # the model fitted at each corner and run over 0 to 100 C and VNW 1.2 to 1.8 V
+    make trim       # the whole circuit's 1x trip at each trim code, typical corner
+    make area       # the drawn core's area and the other blocks' estimates
+    make plots      # the datasheet's plots, from a sign-off run (RUN=folder), make sweep and make trim
 
 While designing, one bench at one corner is run with `signoff sim signoff/lkmon.toml BENCH --corner typical`, and a block testbench with `signoff sim benches/blocks.toml BENCH --corner typical`.
 
@@ -106,19 +125,20 @@ Each comparator makes its stage bias from a current of IREF that the mirror sink
 
 The leaf cells are xschem schematics in `cells/`, netlisted by `make` with the kit's xschemrc into `build/`. The testbenches are plain ngspice decks in `benches/`, and the measurement code is the Python package `lkmon` with its pytest cases in `tests/`. Testbenches that place a target share `benches/target.inc`, which finds the temperature and the VNW range from the replica alone with the IP disabled. Every transient starts from the disabled state (EN rises from 2 to 3 us), and ramps and steps start 400 us later, once the servo has started. Transients in which a comparator switches are held to 50 ns steps. The pins are fed without series resistance, the reference line has 20 pF and the transients run at reltol 1e-4, because ngspice stopped with a too-small time step at a node fed through a resistor or at the reference pin (see "Transients stopped at a latch flip" in `doc/failures.rst`).
 
-Each run is one single-threaded ngspice process, so its wall time is its CPU time. The sign-off run of f979da8 took 21.5 minutes on 8 cores and spent, per testbench (from the run folders' file times, with eight runs sharing the cores):
+Each run is one single-threaded ngspice process, so its wall time is its CPU time; the model testbench runs its whole-circuit trip beside its block runs, two processes at a time. In the sign-off run of 1fa16a4 the sign-off of `signoff/lkmon.toml` took 22.5 minutes for its rows and 3.2 minutes for its faults on 8 cores, while two to four other simulations shared the machine, and `.ci/run` took 25.9 minutes in all. Per testbench (from the run folders' file times, with eight runs sharing the cores):
 
 | Testbench | Runs | Total (min) | Longest run (s) |
 |---|---|---|---|
-| magnification | 27 | 8.6 | 42 |
-| slope | 3 | 1.2 | 28 |
-| trip | 30 | 65.7 | 146 |
-| settle | 3 | 12.7 | 270 |
-| supply | 1 | 3.8 | 229 |
-| function | 3 | 12.6 | 343 |
+| magnification | 27 | 13.0 | 63 |
+| slope | 3 | 1.9 | 43 |
+| trip | 30 | 85.6 | 212 |
+| settle | 3 | 15.7 | 324 |
+| supply | 1 | 4.5 | 270 |
+| function | 3 | 13.0 | 325 |
 | stability | 12 | 7.2 | 67 |
-| startup | 3 | 11.9 | 244 |
-| ramp | 3 | 11.8 | 239 |
+| startup | 3 | 10.4 | 210 |
+| ramp | 3 | 10.6 | 216 |
+| model | 3 | 12.2 | 280 |
 
 ## Layout
 
