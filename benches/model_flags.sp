@@ -19,6 +19,8 @@ alter iref dc = $reference
 dc irep $low $high $step
 let half = v(vdd)[0] / 2
 set half = $&half
+* REP sinks its current through the model's rrep, left at its default of 1 Ohm,
+* so v(rep) in volts is the replica leakage in amperes
 let leak = v(rep) / 1000
 set trips = ""
 foreach flag hi nom lo

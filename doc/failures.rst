@@ -148,3 +148,6 @@ Magnification at slow, 0 C, VNW 1.8 V (stretch row)
 
 Flags valid after a supply ramp (stretch row)
    The stretch row asks for valid flags within 50 us of enable on a supply ramp at the 5 nA target; the ramp testbench gives 146 to 608 us. Traced at the slow corner at 0.55x of the target: during the ramp the servo's output starts low and pulls vg to 0.32 V, the monitor floods (150 times its final current at 70 us), and all three flags rise for about 40 us; vg then slews past its final value and the servo recovers by recharging d2 and the Miller-loaded node with the pair's own sub-nanoampere leakage, within 1% at 627 us (ramp testbench, extraction). A power-on hold of vg and the servo output, released when a MIM node charged by one unit of the IREF floor rose, gave 620 us instead of 608 us, because the floor's diode node lags VDD and the hold ended during the ramp. It was not kept. What limits the row is the servo's large-signal recovery at the leakage's own current; even a working hold is bounded by the start-up from EN, 86 to 319 us, six times the row.
+
+Control section of an included file
+   The model testbench first composed its whole-circuit deck with ``.include`` lines for ``fixture.spice`` and ``target.inc``. ngspice then failed on ``if $?here`` in the included control section ("missing if condition"), and the target search gave no value. The testbench now writes the included files' text into the deck, as the sign-off does for its own decks.

@@ -172,3 +172,15 @@ def test_compiled_model_holds_the_flags_low_when_disabled(tmp_path):
     printed = run_model(tmp_path, en=0)
     assert "trip_nom" not in printed
     assert printed["top_flag"] == pytest.approx(0, abs=1e-6)
+
+
+def test_png_comment():
+    from lkmon.png import with_comment
+
+    header = b"\x89PNG\r\n\x1a\n" + b"\x00\x00\x00\x0dIHDR" + bytes(13) + b"\x00\x00\x00\x00"
+    marked = with_comment(header + b"rest", "made here")
+    assert marked.startswith(header)
+    assert marked.endswith(b"rest")
+    assert b"tEXtComment\x00made here" in marked
+    with pytest.raises(ValueError):
+        with_comment(b"GIF89a" + bytes(40), "made here")
