@@ -45,9 +45,9 @@ check: test signoff
 device:
 	for corner in typical slow fast; do signoff sim signoff/lkmon.toml device --corner $$corner; done
 
-# block runs outside ci: copies, sense chain, well step, start-up at the least leaky point
+# block runs outside ci: copies, windows, sense chain, well step, start-up at the least leaky point
 blocks: all layout
-	for bench in mirror chain wellstep coldstart; do \
+	for bench in mirror windows chain wellstep coldstart; do \
 	  for corner in typical slow fast; do signoff sim benches/blocks.toml $$bench --corner $$corner; done; \
 	done
 

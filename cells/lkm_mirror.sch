@@ -181,121 +181,121 @@ C {devices/lab_pin.sym} 1220 1580 0 0 {name=l106 lab=sd}
 C {devices/lab_pin.sym} 1220 1550 0 0 {name=l107 lab=VSS}
 C {devices/lab_pin.sym} 1180 1550 0 0 {name=l108 lab=IREF}
 T {cascode at the window cascode density} 1260 1530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1550 0 0 {name=MD0 l=7u w=76.8u ng=240 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1550 0 0 {name=MD0 l=9u w=115.2u ng=240 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1520 0 0 {name=l109 lab=sd}
 C {devices/lab_pin.sym} 1820 1580 0 0 {name=l110 lab=md1}
 C {devices/lab_pin.sym} 1820 1550 0 0 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} 1780 1550 0 0 {name=l112 lab=IREF}
-T {40 units, w/l 2.7 for the leakage rule} 1860 1530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1550 0 0 {name=MD1 l=7u w=76.8u ng=240 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {40 units, w/l 3.2 for the leakage rule} 1860 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1550 0 0 {name=MD1 l=9u w=115.2u ng=240 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1520 0 0 {name=l113 lab=md1}
 C {devices/lab_pin.sym} 2420 1580 0 0 {name=l114 lab=md2}
 C {devices/lab_pin.sym} 2420 1550 0 0 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 2380 1550 0 0 {name=l116 lab=IREF}
-T {40 units, w/l 2.7 for the leakage rule} 2460 1530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1550 0 0 {name=MD2 l=7u w=76.8u ng=240 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {40 units, w/l 3.2 for the leakage rule} 2460 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1550 0 0 {name=MD2 l=9u w=115.2u ng=240 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3020 1520 0 0 {name=l117 lab=md2}
 C {devices/lab_pin.sym} 3020 1580 0 0 {name=l118 lab=md3}
 C {devices/lab_pin.sym} 3020 1550 0 0 {name=l119 lab=VSS}
 C {devices/lab_pin.sym} 2980 1550 0 0 {name=l120 lab=IREF}
-T {40 units, w/l 2.7 for the leakage rule} 3060 1530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 1550 0 0 {name=MD3 l=7u w=76.8u ng=240 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {40 units, w/l 3.2 for the leakage rule} 3060 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 1550 0 0 {name=MD3 l=9u w=115.2u ng=240 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3620 1520 0 0 {name=l121 lab=md3}
 C {devices/lab_pin.sym} 3620 1580 0 0 {name=l122 lab=VSS}
 C {devices/lab_pin.sym} 3620 1550 0 0 {name=l123 lab=VSS}
 C {devices/lab_pin.sym} 3580 1550 0 0 {name=l124 lab=IREF}
-T {40 units, w/l 2.7 for the leakage rule} 3660 1530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4200 1550 0 0 {name=MWHI_0 l=7u w=74.88u ng=234 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {40 units, w/l 3.2 for the leakage rule} 3660 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 1550 0 0 {name=MWHI_0 l=9u w=112.32u ng=234 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4220 1520 0 0 {name=l125 lab=thi}
 C {devices/lab_pin.sym} 4220 1580 0 0 {name=l126 lab=whis1}
 C {devices/lab_pin.sym} 4220 1550 0 0 {name=l127 lab=VSS}
 C {devices/lab_pin.sym} 4180 1550 0 0 {name=l128 lab=IREF}
 T {9/12 of 52 units, reference fingers} 4260 1530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1800 0 0 {name=MWHI_1 l=7u w=74.88u ng=234 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1800 0 0 {name=MWHI_1 l=9u w=112.32u ng=234 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1770 0 0 {name=l129 lab=whis1}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l130 lab=whis2}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l131 lab=VSS}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l132 lab=IREF}
 T {9/12 of 52 units, reference fingers} 60 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1800 0 0 {name=MWHI_2 l=7u w=74.88u ng=234 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1800 0 0 {name=MWHI_2 l=9u w=112.32u ng=234 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 1770 0 0 {name=l133 lab=whis2}
 C {devices/lab_pin.sym} 620 1830 0 0 {name=l134 lab=whis3}
 C {devices/lab_pin.sym} 620 1800 0 0 {name=l135 lab=VSS}
 C {devices/lab_pin.sym} 580 1800 0 0 {name=l136 lab=IREF}
 T {9/12 of 52 units, reference fingers} 660 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1800 0 0 {name=MWHI_3 l=7u w=74.88u ng=234 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1800 0 0 {name=MWHI_3 l=9u w=112.32u ng=234 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1770 0 0 {name=l137 lab=whis3}
 C {devices/lab_pin.sym} 1220 1830 0 0 {name=l138 lab=VSS}
 C {devices/lab_pin.sym} 1220 1800 0 0 {name=l139 lab=VSS}
 C {devices/lab_pin.sym} 1180 1800 0 0 {name=l140 lab=IREF}
 T {9/12 of 52 units, reference fingers} 1260 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1800 0 0 {name=MWHI2_0 l=7u w=33.28u ng=104 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1800 0 0 {name=MWHI2_0 l=9u w=49.92u ng=104 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1770 0 0 {name=l141 lab=thi2}
 C {devices/lab_pin.sym} 1820 1830 0 0 {name=l142 lab=whi2s1}
 C {devices/lab_pin.sym} 1820 1800 0 0 {name=l143 lab=VSS}
 C {devices/lab_pin.sym} 1780 1800 0 0 {name=l144 lab=IREF}
 T {4/12 of 52 units, reference fingers} 1860 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1800 0 0 {name=MWHI2_1 l=7u w=33.28u ng=104 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1800 0 0 {name=MWHI2_1 l=9u w=49.92u ng=104 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1770 0 0 {name=l145 lab=whi2s1}
 C {devices/lab_pin.sym} 2420 1830 0 0 {name=l146 lab=whi2s2}
 C {devices/lab_pin.sym} 2420 1800 0 0 {name=l147 lab=VSS}
 C {devices/lab_pin.sym} 2380 1800 0 0 {name=l148 lab=IREF}
 T {4/12 of 52 units, reference fingers} 2460 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1800 0 0 {name=MWHI2_2 l=7u w=33.28u ng=104 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1800 0 0 {name=MWHI2_2 l=9u w=49.92u ng=104 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3020 1770 0 0 {name=l149 lab=whi2s2}
 C {devices/lab_pin.sym} 3020 1830 0 0 {name=l150 lab=whi2s3}
 C {devices/lab_pin.sym} 3020 1800 0 0 {name=l151 lab=VSS}
 C {devices/lab_pin.sym} 2980 1800 0 0 {name=l152 lab=IREF}
 T {4/12 of 52 units, reference fingers} 3060 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 1800 0 0 {name=MWHI2_3 l=7u w=33.28u ng=104 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 1800 0 0 {name=MWHI2_3 l=9u w=49.92u ng=104 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3620 1770 0 0 {name=l153 lab=whi2s3}
 C {devices/lab_pin.sym} 3620 1830 0 0 {name=l154 lab=VSS}
 C {devices/lab_pin.sym} 3620 1800 0 0 {name=l155 lab=VSS}
 C {devices/lab_pin.sym} 3580 1800 0 0 {name=l156 lab=IREF}
 T {4/12 of 52 units, reference fingers} 3660 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4200 1800 0 0 {name=MWHI1_0 l=7u w=16.64u ng=52 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 1800 0 0 {name=MWHI1_0 l=9u w=24.96u ng=52 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4220 1770 0 0 {name=l157 lab=thi1}
 C {devices/lab_pin.sym} 4220 1830 0 0 {name=l158 lab=whi1s1}
 C {devices/lab_pin.sym} 4220 1800 0 0 {name=l159 lab=VSS}
 C {devices/lab_pin.sym} 4180 1800 0 0 {name=l160 lab=IREF}
 T {2/12 of 52 units, reference fingers} 4260 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2050 0 0 {name=MWHI1_1 l=7u w=16.64u ng=52 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2050 0 0 {name=MWHI1_1 l=9u w=24.96u ng=52 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2020 0 0 {name=l161 lab=whi1s1}
 C {devices/lab_pin.sym} 20 2080 0 0 {name=l162 lab=whi1s2}
 C {devices/lab_pin.sym} 20 2050 0 0 {name=l163 lab=VSS}
 C {devices/lab_pin.sym} -20 2050 0 0 {name=l164 lab=IREF}
 T {2/12 of 52 units, reference fingers} 60 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 2050 0 0 {name=MWHI1_2 l=7u w=16.64u ng=52 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 2050 0 0 {name=MWHI1_2 l=9u w=24.96u ng=52 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 2020 0 0 {name=l165 lab=whi1s2}
 C {devices/lab_pin.sym} 620 2080 0 0 {name=l166 lab=whi1s3}
 C {devices/lab_pin.sym} 620 2050 0 0 {name=l167 lab=VSS}
 C {devices/lab_pin.sym} 580 2050 0 0 {name=l168 lab=IREF}
 T {2/12 of 52 units, reference fingers} 660 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2050 0 0 {name=MWHI1_3 l=7u w=16.64u ng=52 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2050 0 0 {name=MWHI1_3 l=9u w=24.96u ng=52 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2020 0 0 {name=l169 lab=whi1s3}
 C {devices/lab_pin.sym} 1220 2080 0 0 {name=l170 lab=VSS}
 C {devices/lab_pin.sym} 1220 2050 0 0 {name=l171 lab=VSS}
 C {devices/lab_pin.sym} 1180 2050 0 0 {name=l172 lab=IREF}
 T {2/12 of 52 units, reference fingers} 1260 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 2050 0 0 {name=MWHI0_0 l=7u w=8.32u ng=26 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 2050 0 0 {name=MWHI0_0 l=9u w=12.48u ng=26 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 2020 0 0 {name=l173 lab=thi0}
 C {devices/lab_pin.sym} 1820 2080 0 0 {name=l174 lab=whi0s1}
 C {devices/lab_pin.sym} 1820 2050 0 0 {name=l175 lab=VSS}
 C {devices/lab_pin.sym} 1780 2050 0 0 {name=l176 lab=IREF}
 T {1/12 of 52 units, reference fingers} 1860 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 2050 0 0 {name=MWHI0_1 l=7u w=8.32u ng=26 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 2050 0 0 {name=MWHI0_1 l=9u w=12.48u ng=26 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 2020 0 0 {name=l177 lab=whi0s1}
 C {devices/lab_pin.sym} 2420 2080 0 0 {name=l178 lab=whi0s2}
 C {devices/lab_pin.sym} 2420 2050 0 0 {name=l179 lab=VSS}
 C {devices/lab_pin.sym} 2380 2050 0 0 {name=l180 lab=IREF}
 T {1/12 of 52 units, reference fingers} 2460 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 2050 0 0 {name=MWHI0_2 l=7u w=8.32u ng=26 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 2050 0 0 {name=MWHI0_2 l=9u w=12.48u ng=26 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3020 2020 0 0 {name=l181 lab=whi0s2}
 C {devices/lab_pin.sym} 3020 2080 0 0 {name=l182 lab=whi0s3}
 C {devices/lab_pin.sym} 3020 2050 0 0 {name=l183 lab=VSS}
 C {devices/lab_pin.sym} 2980 2050 0 0 {name=l184 lab=IREF}
 T {1/12 of 52 units, reference fingers} 3060 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 2050 0 0 {name=MWHI0_3 l=7u w=8.32u ng=26 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 2050 0 0 {name=MWHI0_3 l=9u w=12.48u ng=26 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3620 2020 0 0 {name=l185 lab=whi0s3}
 C {devices/lab_pin.sym} 3620 2080 0 0 {name=l186 lab=VSS}
 C {devices/lab_pin.sym} 3620 2050 0 0 {name=l187 lab=VSS}
@@ -325,97 +325,97 @@ C {devices/lab_pin.sym} 1220 2330 0 0 {name=l202 lab=thi}
 C {devices/lab_pin.sym} 1220 2300 0 0 {name=l203 lab=VSS}
 C {devices/lab_pin.sym} 1180 2300 0 0 {name=l204 lab=vcn}
 T {cascode at the diode cascode density} 1260 2280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 2300 0 0 {name=MWNOM_0 l=7u w=57.6u ng=180 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 2300 0 0 {name=MWNOM_0 l=9u w=86.4u ng=180 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 2270 0 0 {name=l205 lab=tnom}
 C {devices/lab_pin.sym} 1820 2330 0 0 {name=l206 lab=wnoms1}
 C {devices/lab_pin.sym} 1820 2300 0 0 {name=l207 lab=VSS}
 C {devices/lab_pin.sym} 1780 2300 0 0 {name=l208 lab=IREF}
 T {9/12 of 40 units, reference fingers} 1860 2280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 2300 0 0 {name=MWNOM_1 l=7u w=57.6u ng=180 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 2300 0 0 {name=MWNOM_1 l=9u w=86.4u ng=180 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 2270 0 0 {name=l209 lab=wnoms1}
 C {devices/lab_pin.sym} 2420 2330 0 0 {name=l210 lab=wnoms2}
 C {devices/lab_pin.sym} 2420 2300 0 0 {name=l211 lab=VSS}
 C {devices/lab_pin.sym} 2380 2300 0 0 {name=l212 lab=IREF}
 T {9/12 of 40 units, reference fingers} 2460 2280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 2300 0 0 {name=MWNOM_2 l=7u w=57.6u ng=180 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 2300 0 0 {name=MWNOM_2 l=9u w=86.4u ng=180 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3020 2270 0 0 {name=l213 lab=wnoms2}
 C {devices/lab_pin.sym} 3020 2330 0 0 {name=l214 lab=wnoms3}
 C {devices/lab_pin.sym} 3020 2300 0 0 {name=l215 lab=VSS}
 C {devices/lab_pin.sym} 2980 2300 0 0 {name=l216 lab=IREF}
 T {9/12 of 40 units, reference fingers} 3060 2280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 2300 0 0 {name=MWNOM_3 l=7u w=57.6u ng=180 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 2300 0 0 {name=MWNOM_3 l=9u w=86.4u ng=180 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3620 2270 0 0 {name=l217 lab=wnoms3}
 C {devices/lab_pin.sym} 3620 2330 0 0 {name=l218 lab=VSS}
 C {devices/lab_pin.sym} 3620 2300 0 0 {name=l219 lab=VSS}
 C {devices/lab_pin.sym} 3580 2300 0 0 {name=l220 lab=IREF}
 T {9/12 of 40 units, reference fingers} 3660 2280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4200 2300 0 0 {name=MWNOM2_0 l=7u w=25.6u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 2300 0 0 {name=MWNOM2_0 l=9u w=38.4u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4220 2270 0 0 {name=l221 lab=tnom2}
 C {devices/lab_pin.sym} 4220 2330 0 0 {name=l222 lab=wnom2s1}
 C {devices/lab_pin.sym} 4220 2300 0 0 {name=l223 lab=VSS}
 C {devices/lab_pin.sym} 4180 2300 0 0 {name=l224 lab=IREF}
 T {4/12 of 40 units, reference fingers} 4260 2280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2550 0 0 {name=MWNOM2_1 l=7u w=25.6u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2550 0 0 {name=MWNOM2_1 l=9u w=38.4u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2520 0 0 {name=l225 lab=wnom2s1}
 C {devices/lab_pin.sym} 20 2580 0 0 {name=l226 lab=wnom2s2}
 C {devices/lab_pin.sym} 20 2550 0 0 {name=l227 lab=VSS}
 C {devices/lab_pin.sym} -20 2550 0 0 {name=l228 lab=IREF}
 T {4/12 of 40 units, reference fingers} 60 2530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 2550 0 0 {name=MWNOM2_2 l=7u w=25.6u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 2550 0 0 {name=MWNOM2_2 l=9u w=38.4u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 2520 0 0 {name=l229 lab=wnom2s2}
 C {devices/lab_pin.sym} 620 2580 0 0 {name=l230 lab=wnom2s3}
 C {devices/lab_pin.sym} 620 2550 0 0 {name=l231 lab=VSS}
 C {devices/lab_pin.sym} 580 2550 0 0 {name=l232 lab=IREF}
 T {4/12 of 40 units, reference fingers} 660 2530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2550 0 0 {name=MWNOM2_3 l=7u w=25.6u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2550 0 0 {name=MWNOM2_3 l=9u w=38.4u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2520 0 0 {name=l233 lab=wnom2s3}
 C {devices/lab_pin.sym} 1220 2580 0 0 {name=l234 lab=VSS}
 C {devices/lab_pin.sym} 1220 2550 0 0 {name=l235 lab=VSS}
 C {devices/lab_pin.sym} 1180 2550 0 0 {name=l236 lab=IREF}
 T {4/12 of 40 units, reference fingers} 1260 2530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 2550 0 0 {name=MWNOM1_0 l=7u w=12.8u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 2550 0 0 {name=MWNOM1_0 l=9u w=19.2u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 2520 0 0 {name=l237 lab=tnom1}
 C {devices/lab_pin.sym} 1820 2580 0 0 {name=l238 lab=wnom1s1}
 C {devices/lab_pin.sym} 1820 2550 0 0 {name=l239 lab=VSS}
 C {devices/lab_pin.sym} 1780 2550 0 0 {name=l240 lab=IREF}
 T {2/12 of 40 units, reference fingers} 1860 2530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 2550 0 0 {name=MWNOM1_1 l=7u w=12.8u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 2550 0 0 {name=MWNOM1_1 l=9u w=19.2u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 2520 0 0 {name=l241 lab=wnom1s1}
 C {devices/lab_pin.sym} 2420 2580 0 0 {name=l242 lab=wnom1s2}
 C {devices/lab_pin.sym} 2420 2550 0 0 {name=l243 lab=VSS}
 C {devices/lab_pin.sym} 2380 2550 0 0 {name=l244 lab=IREF}
 T {2/12 of 40 units, reference fingers} 2460 2530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 2550 0 0 {name=MWNOM1_2 l=7u w=12.8u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 2550 0 0 {name=MWNOM1_2 l=9u w=19.2u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3020 2520 0 0 {name=l245 lab=wnom1s2}
 C {devices/lab_pin.sym} 3020 2580 0 0 {name=l246 lab=wnom1s3}
 C {devices/lab_pin.sym} 3020 2550 0 0 {name=l247 lab=VSS}
 C {devices/lab_pin.sym} 2980 2550 0 0 {name=l248 lab=IREF}
 T {2/12 of 40 units, reference fingers} 3060 2530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 2550 0 0 {name=MWNOM1_3 l=7u w=12.8u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 2550 0 0 {name=MWNOM1_3 l=9u w=19.2u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3620 2520 0 0 {name=l249 lab=wnom1s3}
 C {devices/lab_pin.sym} 3620 2580 0 0 {name=l250 lab=VSS}
 C {devices/lab_pin.sym} 3620 2550 0 0 {name=l251 lab=VSS}
 C {devices/lab_pin.sym} 3580 2550 0 0 {name=l252 lab=IREF}
 T {2/12 of 40 units, reference fingers} 3660 2530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4200 2550 0 0 {name=MWNOM0_0 l=7u w=6.4u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 2550 0 0 {name=MWNOM0_0 l=9u w=9.6u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4220 2520 0 0 {name=l253 lab=tnom0}
 C {devices/lab_pin.sym} 4220 2580 0 0 {name=l254 lab=wnom0s1}
 C {devices/lab_pin.sym} 4220 2550 0 0 {name=l255 lab=VSS}
 C {devices/lab_pin.sym} 4180 2550 0 0 {name=l256 lab=IREF}
 T {1/12 of 40 units, reference fingers} 4260 2530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2800 0 0 {name=MWNOM0_1 l=7u w=6.4u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2800 0 0 {name=MWNOM0_1 l=9u w=9.6u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2770 0 0 {name=l257 lab=wnom0s1}
 C {devices/lab_pin.sym} 20 2830 0 0 {name=l258 lab=wnom0s2}
 C {devices/lab_pin.sym} 20 2800 0 0 {name=l259 lab=VSS}
 C {devices/lab_pin.sym} -20 2800 0 0 {name=l260 lab=IREF}
 T {1/12 of 40 units, reference fingers} 60 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 2800 0 0 {name=MWNOM0_2 l=7u w=6.4u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 2800 0 0 {name=MWNOM0_2 l=9u w=9.6u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 2770 0 0 {name=l261 lab=wnom0s2}
 C {devices/lab_pin.sym} 620 2830 0 0 {name=l262 lab=wnom0s3}
 C {devices/lab_pin.sym} 620 2800 0 0 {name=l263 lab=VSS}
 C {devices/lab_pin.sym} 580 2800 0 0 {name=l264 lab=IREF}
 T {1/12 of 40 units, reference fingers} 660 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2800 0 0 {name=MWNOM0_3 l=7u w=6.4u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2800 0 0 {name=MWNOM0_3 l=9u w=9.6u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2770 0 0 {name=l265 lab=wnom0s3}
 C {devices/lab_pin.sym} 1220 2830 0 0 {name=l266 lab=VSS}
 C {devices/lab_pin.sym} 1220 2800 0 0 {name=l267 lab=VSS}
@@ -445,97 +445,97 @@ C {devices/lab_pin.sym} 3620 2830 0 0 {name=l282 lab=tnom}
 C {devices/lab_pin.sym} 3620 2800 0 0 {name=l283 lab=VSS}
 C {devices/lab_pin.sym} 3580 2800 0 0 {name=l284 lab=vcn}
 T {cascode at the diode cascode density} 3660 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4200 2800 0 0 {name=MWLO_0 l=7u w=43.2u ng=135 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 2800 0 0 {name=MWLO_0 l=9u w=64.8u ng=135 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4220 2770 0 0 {name=l285 lab=tlo}
 C {devices/lab_pin.sym} 4220 2830 0 0 {name=l286 lab=wlos1}
 C {devices/lab_pin.sym} 4220 2800 0 0 {name=l287 lab=VSS}
 C {devices/lab_pin.sym} 4180 2800 0 0 {name=l288 lab=IREF}
 T {9/12 of 30 units, reference fingers} 4260 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3050 0 0 {name=MWLO_1 l=7u w=43.2u ng=135 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3050 0 0 {name=MWLO_1 l=9u w=64.8u ng=135 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 3020 0 0 {name=l289 lab=wlos1}
 C {devices/lab_pin.sym} 20 3080 0 0 {name=l290 lab=wlos2}
 C {devices/lab_pin.sym} 20 3050 0 0 {name=l291 lab=VSS}
 C {devices/lab_pin.sym} -20 3050 0 0 {name=l292 lab=IREF}
 T {9/12 of 30 units, reference fingers} 60 3030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 3050 0 0 {name=MWLO_2 l=7u w=43.2u ng=135 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 3050 0 0 {name=MWLO_2 l=9u w=64.8u ng=135 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 3020 0 0 {name=l293 lab=wlos2}
 C {devices/lab_pin.sym} 620 3080 0 0 {name=l294 lab=wlos3}
 C {devices/lab_pin.sym} 620 3050 0 0 {name=l295 lab=VSS}
 C {devices/lab_pin.sym} 580 3050 0 0 {name=l296 lab=IREF}
 T {9/12 of 30 units, reference fingers} 660 3030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3050 0 0 {name=MWLO_3 l=7u w=43.2u ng=135 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3050 0 0 {name=MWLO_3 l=9u w=64.8u ng=135 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 3020 0 0 {name=l297 lab=wlos3}
 C {devices/lab_pin.sym} 1220 3080 0 0 {name=l298 lab=VSS}
 C {devices/lab_pin.sym} 1220 3050 0 0 {name=l299 lab=VSS}
 C {devices/lab_pin.sym} 1180 3050 0 0 {name=l300 lab=IREF}
 T {9/12 of 30 units, reference fingers} 1260 3030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 3050 0 0 {name=MWLO2_0 l=7u w=19.2u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 3050 0 0 {name=MWLO2_0 l=9u w=28.8u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 3020 0 0 {name=l301 lab=tlo2}
 C {devices/lab_pin.sym} 1820 3080 0 0 {name=l302 lab=wlo2s1}
 C {devices/lab_pin.sym} 1820 3050 0 0 {name=l303 lab=VSS}
 C {devices/lab_pin.sym} 1780 3050 0 0 {name=l304 lab=IREF}
 T {4/12 of 30 units, reference fingers} 1860 3030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 3050 0 0 {name=MWLO2_1 l=7u w=19.2u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 3050 0 0 {name=MWLO2_1 l=9u w=28.8u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 3020 0 0 {name=l305 lab=wlo2s1}
 C {devices/lab_pin.sym} 2420 3080 0 0 {name=l306 lab=wlo2s2}
 C {devices/lab_pin.sym} 2420 3050 0 0 {name=l307 lab=VSS}
 C {devices/lab_pin.sym} 2380 3050 0 0 {name=l308 lab=IREF}
 T {4/12 of 30 units, reference fingers} 2460 3030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 3050 0 0 {name=MWLO2_2 l=7u w=19.2u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 3050 0 0 {name=MWLO2_2 l=9u w=28.8u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3020 3020 0 0 {name=l309 lab=wlo2s2}
 C {devices/lab_pin.sym} 3020 3080 0 0 {name=l310 lab=wlo2s3}
 C {devices/lab_pin.sym} 3020 3050 0 0 {name=l311 lab=VSS}
 C {devices/lab_pin.sym} 2980 3050 0 0 {name=l312 lab=IREF}
 T {4/12 of 30 units, reference fingers} 3060 3030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 3050 0 0 {name=MWLO2_3 l=7u w=19.2u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 3050 0 0 {name=MWLO2_3 l=9u w=28.8u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3620 3020 0 0 {name=l313 lab=wlo2s3}
 C {devices/lab_pin.sym} 3620 3080 0 0 {name=l314 lab=VSS}
 C {devices/lab_pin.sym} 3620 3050 0 0 {name=l315 lab=VSS}
 C {devices/lab_pin.sym} 3580 3050 0 0 {name=l316 lab=IREF}
 T {4/12 of 30 units, reference fingers} 3660 3030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4200 3050 0 0 {name=MWLO1_0 l=7u w=9.6u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 3050 0 0 {name=MWLO1_0 l=9u w=14.4u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4220 3020 0 0 {name=l317 lab=tlo1}
 C {devices/lab_pin.sym} 4220 3080 0 0 {name=l318 lab=wlo1s1}
 C {devices/lab_pin.sym} 4220 3050 0 0 {name=l319 lab=VSS}
 C {devices/lab_pin.sym} 4180 3050 0 0 {name=l320 lab=IREF}
 T {2/12 of 30 units, reference fingers} 4260 3030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3300 0 0 {name=MWLO1_1 l=7u w=9.6u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3300 0 0 {name=MWLO1_1 l=9u w=14.4u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 3270 0 0 {name=l321 lab=wlo1s1}
 C {devices/lab_pin.sym} 20 3330 0 0 {name=l322 lab=wlo1s2}
 C {devices/lab_pin.sym} 20 3300 0 0 {name=l323 lab=VSS}
 C {devices/lab_pin.sym} -20 3300 0 0 {name=l324 lab=IREF}
 T {2/12 of 30 units, reference fingers} 60 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 3300 0 0 {name=MWLO1_2 l=7u w=9.6u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 3300 0 0 {name=MWLO1_2 l=9u w=14.4u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 3270 0 0 {name=l325 lab=wlo1s2}
 C {devices/lab_pin.sym} 620 3330 0 0 {name=l326 lab=wlo1s3}
 C {devices/lab_pin.sym} 620 3300 0 0 {name=l327 lab=VSS}
 C {devices/lab_pin.sym} 580 3300 0 0 {name=l328 lab=IREF}
 T {2/12 of 30 units, reference fingers} 660 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3300 0 0 {name=MWLO1_3 l=7u w=9.6u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3300 0 0 {name=MWLO1_3 l=9u w=14.4u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 3270 0 0 {name=l329 lab=wlo1s3}
 C {devices/lab_pin.sym} 1220 3330 0 0 {name=l330 lab=VSS}
 C {devices/lab_pin.sym} 1220 3300 0 0 {name=l331 lab=VSS}
 C {devices/lab_pin.sym} 1180 3300 0 0 {name=l332 lab=IREF}
 T {2/12 of 30 units, reference fingers} 1260 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 3300 0 0 {name=MWLO0_0 l=7u w=4.8u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 3300 0 0 {name=MWLO0_0 l=9u w=7.2u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 3270 0 0 {name=l333 lab=tlo0}
 C {devices/lab_pin.sym} 1820 3330 0 0 {name=l334 lab=wlo0s1}
 C {devices/lab_pin.sym} 1820 3300 0 0 {name=l335 lab=VSS}
 C {devices/lab_pin.sym} 1780 3300 0 0 {name=l336 lab=IREF}
 T {1/12 of 30 units, reference fingers} 1860 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 3300 0 0 {name=MWLO0_1 l=7u w=4.8u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 3300 0 0 {name=MWLO0_1 l=9u w=7.2u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 3270 0 0 {name=l337 lab=wlo0s1}
 C {devices/lab_pin.sym} 2420 3330 0 0 {name=l338 lab=wlo0s2}
 C {devices/lab_pin.sym} 2420 3300 0 0 {name=l339 lab=VSS}
 C {devices/lab_pin.sym} 2380 3300 0 0 {name=l340 lab=IREF}
 T {1/12 of 30 units, reference fingers} 2460 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 3300 0 0 {name=MWLO0_2 l=7u w=4.8u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 3300 0 0 {name=MWLO0_2 l=9u w=7.2u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3020 3270 0 0 {name=l341 lab=wlo0s2}
 C {devices/lab_pin.sym} 3020 3330 0 0 {name=l342 lab=wlo0s3}
 C {devices/lab_pin.sym} 3020 3300 0 0 {name=l343 lab=VSS}
 C {devices/lab_pin.sym} 2980 3300 0 0 {name=l344 lab=IREF}
 T {1/12 of 30 units, reference fingers} 3060 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 3300 0 0 {name=MWLO0_3 l=7u w=4.8u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 3300 0 0 {name=MWLO0_3 l=9u w=7.2u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3620 3270 0 0 {name=l345 lab=wlo0s3}
 C {devices/lab_pin.sym} 3620 3330 0 0 {name=l346 lab=VSS}
 C {devices/lab_pin.sym} 3620 3300 0 0 {name=l347 lab=VSS}
@@ -565,12 +565,24 @@ C {devices/lab_pin.sym} 1220 3580 0 0 {name=l362 lab=tlo}
 C {devices/lab_pin.sym} 1220 3550 0 0 {name=l363 lab=VSS}
 C {devices/lab_pin.sym} 1180 3550 0 0 {name=l364 lab=vcn}
 T {cascode at the diode cascode density} 1260 3530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 3550 0 0 {name=MTGN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 3520 0 0 {name=l365 lab=vcn}
+C {devices/lab_pin.sym} 1820 3580 0 0 {name=l366 lab=IREF}
+C {devices/lab_pin.sym} 1820 3550 0 0 {name=l367 lab=VSS}
+C {devices/lab_pin.sym} 1780 3550 0 0 {name=l368 lab=EN}
+T {pass gate} 1860 3530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 3550 0 0 {name=MTGP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 3520 0 0 {name=l369 lab=IREF}
+C {devices/lab_pin.sym} 2420 3580 0 0 {name=l370 lab=vcn}
+C {devices/lab_pin.sym} 2420 3550 0 0 {name=l371 lab=VDD}
+C {devices/lab_pin.sym} 2380 3550 0 0 {name=l372 lab=enb}
+T {pass gate} 2460 3530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 3550 0 0 {name=MVCNOFF l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3020 3520 0 0 {name=l373 lab=vcn}
 C {devices/lab_pin.sym} 3020 3580 0 0 {name=l374 lab=VSS}
 C {devices/lab_pin.sym} 3020 3550 0 0 {name=l375 lab=VSS}
 C {devices/lab_pin.sym} 2980 3550 0 0 {name=l376 lab=enb}
-T {hv and long, holds the cascodes off} 3060 3530 0 0 0.2 0.2 {}
+T {hv and long, its leakage would load iref} 3060 3530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3600 3550 0 0 {name=MBHI l=9u w=28.8u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3620 3520 0 0 {name=l377 lab=xbhi}
 C {devices/lab_pin.sym} 3620 3580 0 0 {name=l378 lab=VSS}
@@ -579,7 +591,7 @@ C {devices/lab_pin.sym} 3580 3550 0 0 {name=l380 lab=IREF}
 T {iref, one segment at the diode w/l} 3660 3530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4200 3550 0 0 {name=MSBHI l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4220 3520 0 0 {name=l381 lab=bhi}
-C {devices/lab_pin.sym} 4220 3580 0 0 {name=l382 lab=ybhi}
+C {devices/lab_pin.sym} 4220 3580 0 0 {name=l382 lab=xbhi}
 C {devices/lab_pin.sym} 4220 3550 0 0 {name=l383 lab=VSS}
 C {devices/lab_pin.sym} 4180 3550 0 0 {name=l384 lab=EN}
 T {enable switch} 4260 3530 0 0 0.2 0.2 {}
@@ -591,7 +603,7 @@ C {devices/lab_pin.sym} -20 3800 0 0 {name=l388 lab=IREF}
 T {iref, one segment at the diode w/l} 60 3780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 3800 0 0 {name=MSBNOM l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 3770 0 0 {name=l389 lab=bnom}
-C {devices/lab_pin.sym} 620 3830 0 0 {name=l390 lab=ybnom}
+C {devices/lab_pin.sym} 620 3830 0 0 {name=l390 lab=xbnom}
 C {devices/lab_pin.sym} 620 3800 0 0 {name=l391 lab=VSS}
 C {devices/lab_pin.sym} 580 3800 0 0 {name=l392 lab=EN}
 T {enable switch} 660 3780 0 0 0.2 0.2 {}
@@ -603,7 +615,7 @@ C {devices/lab_pin.sym} 1180 3800 0 0 {name=l396 lab=IREF}
 T {iref, one segment at the diode w/l} 1260 3780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 3800 0 0 {name=MSBLO l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 3770 0 0 {name=l397 lab=blo}
-C {devices/lab_pin.sym} 1820 3830 0 0 {name=l398 lab=yblo}
+C {devices/lab_pin.sym} 1820 3830 0 0 {name=l398 lab=xblo}
 C {devices/lab_pin.sym} 1820 3800 0 0 {name=l399 lab=VSS}
 C {devices/lab_pin.sym} 1780 3800 0 0 {name=l400 lab=EN}
 T {enable switch} 1860 3780 0 0 0.2 0.2 {}
@@ -619,60 +631,6 @@ C {devices/lab_pin.sym} 3020 3830 0 0 {name=l406 lab=xfl}
 C {devices/lab_pin.sym} 3020 3800 0 0 {name=l407 lab=VSS}
 C {devices/lab_pin.sym} 2980 3800 0 0 {name=l408 lab=EN}
 T {enable switch} 3060 3780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4500 0 0 {name=MVP l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 4470 0 0 {name=l500 lab=VDD}
-C {devices/lab_pin.sym} 20 4530 0 0 {name=l501 lab=vcn}
-C {devices/lab_pin.sym} 20 4500 0 0 {name=l502 lab=VDD}
-C {devices/lab_pin.sym} -20 4500 0 0 {name=l503 lab=vpf}
-T {iref/4 from the floor mirror} 60 4480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 4500 0 0 {name=MVC l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 4470 0 0 {name=l504 lab=vcn}
-C {devices/lab_pin.sym} 620 4530 0 0 {name=l505 lab=sv}
-C {devices/lab_pin.sym} 620 4500 0 0 {name=l506 lab=VSS}
-C {devices/lab_pin.sym} 580 4500 0 0 {name=l507 lab=vcn}
-T {replica of MDC at a quarter} 660 4480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 4500 0 0 {name=MV_0 l=7u w=19.2u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 4470 0 0 {name=l508 lab=sv}
-C {devices/lab_pin.sym} 1220 4530 0 0 {name=l509 lab=sv1}
-C {devices/lab_pin.sym} 1220 4500 0 0 {name=l510 lab=VSS}
-C {devices/lab_pin.sym} 1180 4500 0 0 {name=l511 lab=vcn}
-T {replica of the diode, 10 units} 1260 4480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 4500 0 0 {name=MV_1 l=7u w=19.2u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 4470 0 0 {name=l512 lab=sv1}
-C {devices/lab_pin.sym} 1820 4530 0 0 {name=l513 lab=sv2}
-C {devices/lab_pin.sym} 1820 4500 0 0 {name=l514 lab=VSS}
-C {devices/lab_pin.sym} 1780 4500 0 0 {name=l515 lab=vcn}
-T {replica of the diode, 10 units} 1860 4480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 4500 0 0 {name=MV_2 l=7u w=19.2u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2420 4470 0 0 {name=l516 lab=sv2}
-C {devices/lab_pin.sym} 2420 4530 0 0 {name=l517 lab=sv3}
-C {devices/lab_pin.sym} 2420 4500 0 0 {name=l518 lab=VSS}
-C {devices/lab_pin.sym} 2380 4500 0 0 {name=l519 lab=vcn}
-T {replica of the diode, 10 units} 2460 4480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 4500 0 0 {name=MV_3 l=7u w=19.2u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3020 4470 0 0 {name=l520 lab=sv3}
-C {devices/lab_pin.sym} 3020 4530 0 0 {name=l521 lab=VSS}
-C {devices/lab_pin.sym} 3020 4500 0 0 {name=l522 lab=VSS}
-C {devices/lab_pin.sym} 2980 4500 0 0 {name=l523 lab=vcn}
-T {replica of the diode, 10 units} 3060 4480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 4500 0 0 {name=MBCHI l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3620 4470 0 0 {name=l524 lab=ybhi}
-C {devices/lab_pin.sym} 3620 4530 0 0 {name=l525 lab=xbhi}
-C {devices/lab_pin.sym} 3620 4500 0 0 {name=l526 lab=VSS}
-C {devices/lab_pin.sym} 3580 4500 0 0 {name=l527 lab=vcn}
-T {cascode keeps the latch off iref} 3660 4480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 4500 0 0 {name=MBCNOM l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 4220 4470 0 0 {name=l528 lab=ybnom}
-C {devices/lab_pin.sym} 4220 4530 0 0 {name=l529 lab=xbnom}
-C {devices/lab_pin.sym} 4220 4500 0 0 {name=l530 lab=VSS}
-C {devices/lab_pin.sym} 4180 4500 0 0 {name=l531 lab=vcn}
-T {cascode keeps the latch off iref} 4260 4480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4750 0 0 {name=MBCLO l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 4720 0 0 {name=l532 lab=yblo}
-C {devices/lab_pin.sym} 20 4780 0 0 {name=l533 lab=xblo}
-C {devices/lab_pin.sym} 20 4750 0 0 {name=l534 lab=VSS}
-C {devices/lab_pin.sym} -20 4750 0 0 {name=l535 lab=vcn}
-T {cascode keeps the latch off iref} 60 4730 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 4250 0 0 {name=CVCP model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 4220 0 0 {name=l409 lab=VDD}
 C {devices/lab_pin.sym} 0 4280 0 0 {name=l410 lab=vcp}

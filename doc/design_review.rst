@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by working concrete cases through it (headroom, range, stability and start-up at the worst corner, budgets and CPU time). A second review of the architecture added cases C1 to C3. A review of the first cut and its sign-off run added findings F1 to F7, and a review of the revised architecture added R11 to R16. The table keeps each failing case, its severity, the fix and the testbench or run that covers it. Status is as of the sign-off run named in the README.
+The architecture was reviewed before design work by working concrete cases through it (headroom, range, stability and start-up at the worst corner, budgets and CPU time). A second review of the architecture added cases C1 to C3. A review of the first cut and its sign-off run added findings F1 to F7, a review of the revised architecture added R11 to R16, and a review of the second cut added S6 and S7 for the reference input. The table keeps each failing case, its severity, the fix and the testbench or run that covers it. Status is as of the sign-off run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -169,3 +169,16 @@ The architecture was reviewed before design work by working concrete cases throu
      - vdr is 5/12 of VDD, made by a divider and buffered into the source of a replica cascode that carries the pair current. The bench replica's drain is 5/12 of the IP's VDD pin.
      - magnification testbench prints vd of each VNW device
      - fixed in the block runs: vd within -45 to +20 mV of vdr at every corner
+   * - S6
+     - Trip sample 14 stopped with a too-small time step at the reference node 486 us into its ramp, as FLAG_LO switched, so the trip and ratio rows had no value. The node carried about sixteen thick-oxide stacks of L = 9 um, a thin-oxide diode, the gate line of the window cascodes through a pass gate, and the comparators' bias copies with their drains on the bias diodes behind an enable switch.
+     - serious
+     - Tried and not kept: the comparators' bias copies through cascodes, the cascode gate line from its own replica of the reference diode in place of the pass gate, and the reference and window stacks sized for a window sigma of 0.5% (0.43 to 0.48% at 0.52 times the gate area). The trace of the stopped sample and the design runs are in ``doc/failures.rst`` under "Reference node at a latch flip".
+     - trip and ratio rows with 30 samples, ``windows`` testbench (30 seeds)
+     - open: with the change 3 of 30 samples stopped (27 through, clean clone of c1288f9), so the mirror is as at 1fa16a4, where 1 of 30 stops (sample 14); the stops traced fall on a flip of a comparator's Schmitt latch
+   * - S7
+     - Thin margins (magnification 1.294 against 1.33 at slow, 0 C, VNW 1.8 V; phase margin 47.2 against 45 deg) and a CI run of 44 minutes against the 30-minute aim.
+     - minor
+     - The circuit is unchanged, so both margins stand. The CI time is measured on a clean clone and given in the README.
+     - magnification and stability rows, CI time in the README
+     - STATUS_S7
+

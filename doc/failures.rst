@@ -126,7 +126,7 @@ Comparator ramp gap at 1%/us
    At a 5 nA target the comparator's rising and falling trips on a 1%/us input ramp are 5.3 to 8.4% apart (0.1%/us: 1.2 to 1.7%), because it needs about 0.5 fC to switch, almost all through the coupling of the node and the inverter's output. Inverter bias 1.5 and 2 times gave no change, and halving the coupling devices gave 5.34% on an earlier version. The trip testbench ramps slowly enough and takes the mean of both trips. This is open.
 
 Transients stopped at a latch flip
-   With the second cut's comparators in the whole circuit, transients stopped with a too-small time step at node vdd, mostly within microseconds of the enable edge, and the operating point failed with every node at nan at two magnification points. In the sign-off run of e9f2875 this left 16 of 30 trip samples, the settle, supply and fast start-up runs and the slow and fast function runs without a value. A 50 ns step limit, a 100 pF decoupling capacitor at vdd, gmin at 1e-15, a 2 us enable edge, reltol 1e-4 and trtol 1 each mended some runs and not others (4 of 10 trip samples still stopped with trtol 1, 2 of 10 with reltol 1e-4). The supply came through 10 Ohm and the well and EN through 1 kOhm, and without them the same trip samples, the failed magnification point and the settle run go through. Supply, well and static pins are now fed directly, and the supply current is read from a zero-volt source. In the next sign-off run (ba9dfca) three trip samples, the fast start-up and a ramp run still stopped at the reference pin within 50 ns of the enable edge. Whether a run stopped there changed with any small change of the deck, such as the transient's end time. With the reference line at 2 pF and EN rising over 1 us, two trip samples, the typical start-up and the fast settle run still stopped at the reference pin (run of 1f6dc95). On those four runs, reltol 1e-4, a 1e13 Ohm shunt at every node and 20 pF on the reference line each ran through, and gmin at 1e-15 did not. The transient testbenches now set reltol 1e-4 for each transient and return to the default after it. Set for the whole sign-off, it held the slow corner's magnification and slope runs over 14 minutes in their dc solutions, so the dc searches keep the default. With reltol 1e-4 the supply testbench's run at the 1x threshold still stopped at the reference pin 100 us after enable, where the comparator rests at its threshold; 20 pF on the reference line let it through, a 1e13 Ohm shunt did not, and the reference line now has 20 pF. In the sign-off run of f979da8 every run went through but trip sample 14, which stopped at the reference pin 486 us into its ramp, where a flag switches. This is open.
+   With the second cut's comparators in the whole circuit, transients stopped with a too-small time step at node vdd, mostly within microseconds of the enable edge, and the operating point failed with every node at nan at two magnification points. In the sign-off run of e9f2875 this left 16 of 30 trip samples, the settle, supply and fast start-up runs and the slow and fast function runs without a value. A 50 ns step limit, a 100 pF decoupling capacitor at vdd, gmin at 1e-15, a 2 us enable edge, reltol 1e-4 and trtol 1 each mended some runs and not others (4 of 10 trip samples still stopped with trtol 1, 2 of 10 with reltol 1e-4). The supply came through 10 Ohm and the well and EN through 1 kOhm, and without them the same trip samples, the failed magnification point and the settle run go through. Supply, well and static pins are now fed directly, and the supply current is read from a zero-volt source. In the next sign-off run (ba9dfca) three trip samples, the fast start-up and a ramp run still stopped at the reference pin within 50 ns of the enable edge. Whether a run stopped there changed with any small change of the deck, such as the transient's end time. With the reference line at 2 pF and EN rising over 1 us, two trip samples, the typical start-up and the fast settle run still stopped at the reference pin (run of 1f6dc95). On those four runs, reltol 1e-4, a 1e13 Ohm shunt at every node and 20 pF on the reference line each ran through, and gmin at 1e-15 did not. The transient testbenches now set reltol 1e-4 for each transient and return to the default after it. Set for the whole sign-off, it held the slow corner's magnification and slope runs over 14 minutes in their dc solutions, so the dc searches keep the default. With reltol 1e-4 the supply testbench's run at the 1x threshold still stopped at the reference pin 100 us after enable, where the comparator rests at its threshold; 20 pF on the reference line let it through, a 1e13 Ohm shunt did not, and the reference line now has 20 pF. In the sign-off run of f979da8 every run went through but trip sample 14, which stopped at the reference pin 486 us into its ramp, where a flag switches. That sample is followed under "Reference node at a latch flip".
 
 Flags at enable
    About 25 us after enable at a 9 nA target, all three flags rise for about 4 us and fall again, before the monitored current has reached its final value. The window side settles later than the copies, whose sense stage has a floor from IREF. The function, trip and settle testbenches judge their ramps from 400 us after enable. This is open.
@@ -151,3 +151,11 @@ Flags valid after a supply ramp (stretch row)
 
 Control section of an included file
    The model testbench first composed its whole-circuit deck with ``.include`` lines for ``fixture.spice`` and ``target.inc``. ngspice then failed on ``if $?here`` in the included control section ("missing if condition"), and the target search gave no value. The testbench now writes the included files' text into the deck, as the sign-off does for its own decks.
+
+Reference node at a latch flip
+   Trip sample 14 was traced over its last 2 us with every node of the mirror and comparators saved (trip deck of the sign-off run, typical, extracted core, 20 pF reference line). It stops as FLAG_LO's latch flips at 485.6 us. The flip kicks the comparator's bias diode (blo) by 1.2 mV and its node (nlo) by 17 mV. The bias kick reached the drain of the bias copy MBLO (20 uV) through its enable switch, and the node's swing reached the window stack's drain (tlo, 200 uV) through its cascode and the cascode gate line vcn (0.6 uV), which a pass gate tied to the reference pin. The pin itself moved 0.23 uV. ngspice names the first node of its list that fails the convergence test, and iref is the first node of every testbench that no source holds, so the name does not locate the fault.
+
+   The first change of the reference input cut both paths in the mirror: the comparators' bias copies sank through a cascode at vcn, vcn came from its own replica of the reference diode (a quarter of IREF from the floor mirror) in place of the pass gate to the pin, and the reference and window stacks were four thick-oxide devices of L = 7 um in fingers of 0.32 um, 0.52 times the gate area, for a window sigma of 0.43 to 0.48% against the 0.5% share (``windows`` testbench, 30 seeds, typical, schematic; 0.31 to 0.34% with the present mirror). Window sigma fell more slowly with area than the square root: three devices of L = 8 um gave 0.65 to 0.70% at 0.44 times the area. The windows stayed within 0.24% of their design value from 5 nA to 5 uA at 0, 27 and 100 C at every corner, and the pin sat at 0.85 V at the most (slow, 0 C, 5 uA). DC sweeps of the whole circuit with the IP disabled (IREF 5 nA to 5 uA, then temperature and VNW at 5 uA) converged at every corner at the default tolerances, with the present mirror and with the change (design runs outside the sign-off).
+
+   With that change and the reference line at the 100 fF of the architecture, 2 of 30 trip samples still stopped (samples 2 and 12, at 167.5 and 633.5 us, each at a latch flip of FLAG_LO), where the previous mirror had let samples 1 to 16 through with the same line. At sample 2 the cascode gate line now moved 21 uV and the pin 1.3 uV. That stop repeated at every end time from 711 to 718 us, but with the transient's step limit at 46 to 54 ns in place of 50 ns it ran through every time, and it also ran through with any one of these changes in a design run: the comparators' biases from ideal sources, vcn held by an ideal source, the windows' gates on an ideal buffer of the pin, and 20 pF on the line. The stop therefore follows the time-step sequence at a flip, not a state of the circuit that one path explains. With the 20 pF line of the testbenches, the sign-off's trip testbench then stopped in 3 of 30 samples (samples 21, 23 and 30, at 605, 169 and 21 us; clean clone of c1288f9, extraction), against 1 of 30 with the present mirror. The change was not kept, and the trip and ratio rows stay open. What is left to try is in the comparator: both stops traced (samples 14 and 2) fell on a flip of the Schmitt latch, whose nodes s and sf swing rail to rail within a few hundred nanoseconds.
+

@@ -177,7 +177,7 @@ The blocks were sized in block runs during design, with the kit's schematic mode
 | mirror | copy error at 5 nA and the top current, 0 and 27 C | +0.08 to +0.13% | +0.02 to +0.03% | -0.65 to +0.22% |
 | mirror | copy error at 5 nA, 100 C | +6.5% | +0.6% | +32% |
 | mirror | copy sigma against the PMOS diode, 30 seeds, 5 nA | 0.95 to 1.15% | | |
-| mirror | window sigma, 30 seeds, 5 nA | 0.30 to 0.40% | | |
+| mirror | window sigma, 30 seeds, 5 nA | 0.30 to 0.40% (`windows` testbench: 0.31 to 0.34%) | | |
 | mirror | sum of sense-path time constants at 5 nA | 1.66 us | | |
 | comparator | delay at 4% overdrive, 5 nA target, rising and falling | 2.1 and 2.7 us | 2.7 and 3.0 us (0 C) | 1.4 and 2.1 us (100 C) |
 | comparator | Schmitt hysteresis in input current, 5 nA | under 0.1% | under 0.1% | 0.51% (100 C) |
