@@ -125,7 +125,7 @@ Each comparator makes its stage bias from a current of IREF that the mirror sink
 
 The leaf cells are xschem schematics in `cells/`, netlisted by `make` with the kit's xschemrc into `build/`. The testbenches are plain ngspice decks in `benches/`, and the measurement code is the Python package `lkmon` with its pytest cases in `tests/`. Testbenches that place a target share `benches/target.inc`, which finds the temperature and the VNW range from the replica alone with the IP disabled. Every transient starts from the disabled state (EN rises from 2 to 3 us), and ramps and steps start 400 us later, once the servo has started. Transients in which a comparator switches are held to 50 ns steps. The pins are fed without series resistance, the reference line has 20 pF and the transients run at reltol 1e-4, because ngspice stopped with a too-small time step at a node fed through a resistor or at the reference pin (see "Transients stopped at a latch flip" in `doc/failures.rst`).
 
-Each run is one single-threaded ngspice process, so its wall time is its CPU time; the model testbench runs its whole-circuit trip beside its block runs, two processes at a time. In the sign-off run of 1fa16a4 the sign-off of `signoff/lkmon.toml` took 22.5 minutes for its rows and 3.2 minutes for its faults on 8 cores, while two to four other simulations shared the machine, and `.ci/run` took 25.9 minutes in all. Per testbench (from the run folders' file times, with eight runs sharing the cores):
+Each run is one single-threaded ngspice process, so its wall time is its CPU time; the model testbench runs its whole-circuit trip beside its block runs, two processes at a time. In the sign-off run of 1fa16a4 the sign-off of `signoff/lkmon.toml` took 22.5 minutes for its rows and 3.2 minutes for its faults on 8 cores, while two to four other simulations shared the machine, and `.ci/run` took 25.9 minutes in all. On a clean clone of 5ad7767, whose circuits and testbenches are those of 1fa16a4, `.ci/run` took 28.5 minutes of wall time and 187 CPU minutes on 8 cores with no other simulation on the machine, and its figures are those of the table above. Per testbench (from the run folders' file times, with eight runs sharing the cores):
 
 | Testbench | Runs | Total (min) | Longest run (s) |
 |---|---|---|---|
