@@ -157,5 +157,5 @@ Reference node at a latch flip
 
    The first change of the reference input cut both paths in the mirror: the comparators' bias copies sank through a cascode at vcn, vcn came from its own replica of the reference diode (a quarter of IREF from the floor mirror) in place of the pass gate to the pin, and the reference and window stacks were four thick-oxide devices of L = 7 um in fingers of 0.32 um, 0.52 times the gate area, for a window sigma of 0.43 to 0.48% against the 0.5% share (``windows`` testbench, 30 seeds, typical, schematic; 0.31 to 0.34% with the present mirror). Window sigma fell more slowly with area than the square root: three devices of L = 8 um gave 0.65 to 0.70% at 0.44 times the area. The windows stayed within 0.24% of their design value from 5 nA to 5 uA at 0, 27 and 100 C at every corner, and the pin sat at 0.85 V at the most (slow, 0 C, 5 uA). DC sweeps of the whole circuit with the IP disabled (IREF 5 nA to 5 uA, then temperature and VNW at 5 uA) converged at every corner at the default tolerances, with the present mirror and with the change (design runs outside the sign-off).
 
-   With that change and the reference line at the 100 fF of the architecture, 2 of 30 trip samples still stopped (samples 2 and 12, at 167.5 and 633.5 us, each at a latch flip of FLAG_LO), where the previous mirror had let samples 1 to 16 through with the same line. At sample 2 the cascode gate line now moved 21 uV and the pin 1.3 uV. That stop repeated at every end time from 711 to 718 us, but with the transient's step limit at 46 to 54 ns in place of 50 ns it ran through every time, and it also ran through with any one of these changes in a design run: the comparators' biases from ideal sources, vcn held by an ideal source, the windows' gates on an ideal buffer of the pin, and 20 pF on the line. The stop therefore follows the time-step sequence at a flip, not a state of the circuit that one path explains. With the 20 pF line of the testbenches, the sign-off's trip testbench then stopped in 3 of 30 samples (samples 21, 23 and 30, at 605, 169 and 21 us; clean clone of c1288f9, extraction), against 1 of 30 with the present mirror. The change was not kept, and the trip and ratio rows stay open. What is left to try is in the comparator: both stops traced (samples 14 and 2) fell on a flip of the Schmitt latch, whose nodes s and sf swing rail to rail within a few hundred nanoseconds.
+   With that change and the reference line at the 100 fF of the architecture, 2 of 30 trip samples still stopped (samples 2 and 12, at 167.5 and 633.5 us; sample 2, traced, at a latch flip of FLAG_LO), where the previous mirror had let samples 1 to 16 through with the same line. At sample 2 the cascode gate line now moved 21 uV and the pin 1.3 uV. That stop repeated at every end time from 711 to 718 us, but with the transient's step limit at 46 to 54 ns in place of 50 ns it ran through every time, and it also ran through with any one of these changes in a design run: the comparators' biases from ideal sources, vcn held by an ideal source, the windows' gates on an ideal buffer of the pin, and 20 pF on the line. The stop therefore follows the time-step sequence at a flip, not a state of the circuit that one path explains. With the 20 pF line of the testbenches, the sign-off's trip testbench then stopped in 3 of 30 samples (samples 21, 23 and 30, at 605, 169 and 21 us; clean clone of c1288f9, extraction), against 1 of 30 with the present mirror. The change was not kept, and the trip and ratio rows stay open. What is left to try is in the comparator: both stops traced (samples 14 and 2) fell on a flip of the Schmitt latch, whose nodes s and sf swing rail to rail within a few hundred nanoseconds.
 
