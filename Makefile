@@ -2,7 +2,7 @@ CELLS := lkm_core lkm_servo lkm_mirror lkm_comp
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists deps test signoff check device function blocks crossings layout sweep trim area plots clean
+.PHONY: all netlists deps test signoff check device function blocks flips crossings layout sweep trim area plots clean
 
 all: netlists build/lkmon.osdi
 
@@ -50,6 +50,12 @@ blocks: all layout
 	for bench in mirror windows chain wellstep coldstart; do \
 	  for corner in typical slow fast; do signoff sim benches/blocks.toml $$bench --corner $$corner; done; \
 	done
+
+# one comparator flipped a few hundred times in each of 64 runs, outside ci: runs that stop count
+FLIP_PERIODS := 17u,19u,23u,29u,31u,37u,41u,43u
+FLIP_WINDOWS := 2.5n,4n,6.9n,9n,13n,20n,35n,60n
+flips: all
+	signoff sim benches/blocks.toml flips --corner typical --at per=$(FLIP_PERIODS) --at iw=$(FLIP_WINDOWS)
 
 # each block's shortest testbench where the corner ranges cross, outside ci
 CROSSINGS := slow_cold_high,fast_hot_low,slow_mos_fast_rc,fast_mos_slow_rc

@@ -9,7 +9,7 @@ vtrim1 trim1 vdd 0
 vtrim0 trim0 vdd 0
 iref 0 iref {iref}
 rirefpar iref 0 100G
-cirefpar iref 0 20p
+cirefpar iref 0 100f
 
 * sense current into dm, 7.07 to 3.54 na at 20 us with a 100 ns edge
 isense vdd dm pwl(0 7.07n 20u 7.07n 20.1u 3.54n)

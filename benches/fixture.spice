@@ -8,12 +8,10 @@ vtrim2 trim2 0 0
 vtrim1 trim1 vdd 0
 vtrim0 trim0 vdd 0
 
-* reference current, sourced into the pin, through a line of 20 pF
-* with 100 fF or 2 pF here, some transients stopped with a too-small time step at iref
-* where the comparators switch
+* reference current, sourced into the pin, through the architecture's line of 100 fF
 iref 0 iref {iref}
 rirefpar iref 0 100G
-cirefpar iref 0 20p
+cirefpar iref 0 100f
 
 * device under test
 xdut vdd 0 vnw iref en trim2 trim1 trim0 flag_hi flag_nom flag_lo lkm_top

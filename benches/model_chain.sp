@@ -10,10 +10,10 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 {vdd}
 vtrim0 trim0 0 {vdd}
 
-* reference current, sourced into the pin, through a line of 20 pF
+* reference current, sourced into the pin, through the architecture's line of 100 fF
 iref 0 iref 5n
 rirefpar iref 0 100G
-cirefpar iref 0 20p
+cirefpar iref 0 100f
 
 * sense current into dm, as the monitor cascode delivers it: (0.4 + |sweep|) times the scale,
 * so that one dc sweep of vsweep from -1.6 to 1.6 runs down from 2 to 0.4 times the scale and back up

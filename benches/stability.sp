@@ -11,7 +11,7 @@ vtrim1 trim1 vdd 0
 vtrim0 trim0 vdd 0
 iref 0 iref {iref}
 rirefpar iref 0 100G
-cirefpar iref 0 20p
+cirefpar iref 0 100f
 
 * the wiring of lkm_top with the loop opened at vg: the servo drives vgs, the pair and monitor take vgc
 xcore vdd vnw vgc vcas d1 d2 dm lkm_core

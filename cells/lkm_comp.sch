@@ -64,18 +64,6 @@ C {devices/lab_pin.sym} 730 200 0 0 {name=l34 lab=bias}
 C {devices/lab_pin.sym} 770 230 0 0 {name=l35 lab=s}
 C {devices/lab_pin.sym} 770 200 0 0 {name=l36 lab=VDD}
 T {schmitt bias, 0.7 of MPI} 710 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MPY l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 170 0 0 {name=l37 lab=VDD}
-C {devices/lab_pin.sym} 980 200 0 0 {name=l38 lab=bias}
-C {devices/lab_pin.sym} 1020 230 0 0 {name=l39 lab=z}
-C {devices/lab_pin.sym} 1020 200 0 0 {name=l40 lab=VDD}
-T {latch pull-up, 0.15 of MPI} 960 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPW l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 370 0 0 {name=l41 lab=z}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l42 lab=sf}
-C {devices/lab_pin.sym} 20 430 0 0 {name=l43 lab=s}
-C {devices/lab_pin.sym} 20 400 0 0 {name=l44 lab=VDD}
-T {closes the latch loop with sf near vdd} -40 450 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 400 0 0 {name=MCS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 270 370 0 0 {name=l45 lab=s}
 C {devices/lab_pin.sym} 230 400 0 0 {name=l46 lab=o1}
@@ -93,7 +81,7 @@ C {devices/lab_pin.sym} 770 370 0 0 {name=l53 lab=m2}
 C {devices/lab_pin.sym} 730 400 0 0 {name=l54 lab=sf}
 C {devices/lab_pin.sym} 770 430 0 0 {name=l55 lab=k}
 C {devices/lab_pin.sym} 770 400 0 0 {name=l56 lab=VSS}
-T {hysteresis switch on the drain side} 710 450 0 0 0.15 0.15 {}
+T {hysteresis: switches MNX in while sf is high, the stage's only feedback} 710 450 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 400 0 0 {name=MNX l=0.5u w=3.7u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 370 0 0 {name=l57 lab=k}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l58 lab=o1}
@@ -148,6 +136,18 @@ C {devices/lab_pin.sym} 480 800 0 0 {name=l90 lab=enb}
 C {devices/lab_pin.sym} 520 830 0 0 {name=l91 lab=VSS}
 C {devices/lab_pin.sym} 520 800 0 0 {name=l92 lab=VSS}
 T {nor, holds flag low when disabled} 460 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 750 800 0 0 {name=MNR l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 770 770 0 0 {name=l111 lab=s}
+C {devices/lab_pin.sym} 730 800 0 0 {name=l112 lab=enb}
+C {devices/lab_pin.sym} 770 830 0 0 {name=l113 lab=VSS}
+C {devices/lab_pin.sym} 770 800 0 0 {name=l114 lab=VSS}
+T {reset, holds s low when disabled, hv for low leakage at 100 C} 710 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MPR l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 770 0 0 {name=l115 lab=VDD}
+C {devices/lab_pin.sym} 980 800 0 0 {name=l116 lab=EN}
+C {devices/lab_pin.sym} 1020 830 0 0 {name=l117 lab=sf}
+C {devices/lab_pin.sym} 1020 800 0 0 {name=l118 lab=VDD}
+T {reset, holds sf high when disabled, long for low leakage} 960 850 0 0 0.15 0.15 {}
 C {devices/capa.sym} 0 1000 0 0 {name=C1 m=1 value=1f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 0 970 0 0 {name=l93 lab=in}
 C {devices/lab_pin.sym} 0 1030 0 0 {name=l94 lab=VSS}
@@ -180,7 +180,3 @@ C {devices/capa.sym} 500 1200 0 0 {name=C8 m=1 value=1f footprint=1206 device="w
 C {devices/lab_pin.sym} 500 1170 0 0 {name=l107 lab=y}
 C {devices/lab_pin.sym} 500 1230 0 0 {name=l108 lab=VSS}
 T {wire load} 520 1240 0 0 0.15 0.15 {}
-C {devices/capa.sym} 750 1200 0 0 {name=C9 m=1 value=1f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 750 1170 0 0 {name=l109 lab=z}
-C {devices/lab_pin.sym} 750 1230 0 0 {name=l110 lab=VSS}
-T {wire load} 770 1240 0 0 0.15 0.15 {}

@@ -72,7 +72,7 @@ Blocks
      - thick-oxide sense input with a follower that holds ``dm`` at 0.16 to 0.26 V; three cascoded PMOS copies; IREF input and three trimmed windows of 52, 40 and 30 units of IREF/40; comparator and servo bias
    * - Comparator
      - ``lkm_comp``
-     - class B clamp of the node, cascoded inverter, Schmitt latch, EN gating
+     - class B clamp of the node, cascoded inverter, Schmitt stage with a switched pull-down, EN gating
    * - Top
      - ``lkm_top``
      - hand-written SPICE, ``spice/lkm_top.spice``

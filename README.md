@@ -82,6 +82,7 @@ The project needs the sign-off command `signoff`, which judges every row of `sig
     make check      # pytest, then the core's sign-off and signoff run signoff/lkmon.toml
     make device     # the kit's PMOS at L = 0.13 um, each corner
     make blocks     # block testbenches outside the sign-off, each corner
+    make flips      # one comparator flipped a few hundred times in each of 64 runs; runs that stop count
     make crossings  # each block's shortest testbench where the corner ranges cross
     make sweep      # the model fitted at each corner and run over 0 to 100 C and VNW 1.2 to 1.8 V
     make trim       # the whole circuit's 1x trip at each trim code, typical corner
@@ -100,14 +101,14 @@ The servo's amplifier has thick-oxide PMOS inputs on d1 and d2 and drives `vg` t
 
 The monitored current enters the mirror's sense input, a thick-oxide NMOS whose gate is lifted above `dm` by a PMOS follower, so `dm` stays at 0.16 to 0.26 V under the monitor cascode. It is copied into a four-unit PMOS diode with three cascoded PMOS copies that source into the comparator nodes. IREF enters a thick-oxide NMOS diode, and three cascoded outputs sink 52, 40 and 30 units of IREF/40 times `(9 + TRIM) / 12` from the nodes, trimmed by switched width. Every NMOS that sets or copies a current by its gate is a thick-oxide device, because the kit's thin-oxide NMOS leaks more at zero gate voltage than the currents mirrored here.
 
-Each comparator makes its stage bias from a current of IREF that the mirror sinks from its bias diode, so every stage runs at about one window current. A class B clamp holds the node within about 20 mV of the inverter's threshold, and a Schmitt stage built as a latch follows the inverter. With EN low the bias is removed, `vg` is pulled to VDD and every flag is held low.
+Each comparator makes its stage bias from a current of IREF that the mirror sinks from its bias diode, so every stage runs at about one window current. A class B clamp holds the node within about 20 mV of the inverter's threshold, and a Schmitt stage follows the inverter; its only feedback switches a second pull-down in while its output is high. With EN low the bias is removed, `vg` is pulled to VDD and every flag is held low.
 
 | Block | Cell | Contents |
 |---|---|---|
 | Magnifier core | `lkm_core` | M1, M2, monitor MM, tunnelling dummies, cascodes, all in VNW |
 | Servo | `lkm_servo` | equal-current servo driving `vg`, `vdr` and `vcas`, bias from a leakage leg with a floor from IREF |
 | Mirrors | `lkm_mirror` | sense input, three PMOS copies, IREF input, trim, three windows, comparator and servo bias |
-| Comparator | `lkm_comp` | clamped node, inverter, Schmitt latch, EN gating |
+| Comparator | `lkm_comp` | clamped node, inverter, Schmitt stage, EN gating |
 | Top | `lkm_top` | hand-written SPICE in `spice/lkm_top.spice` |
 
 ## Ports
@@ -123,7 +124,7 @@ Each comparator makes its stage bias from a current of IREF that the mirror sink
 
 ## Building and testbenches
 
-The leaf cells are xschem schematics in `cells/`, netlisted by `make` with the kit's xschemrc into `build/`. The testbenches are plain ngspice decks in `benches/`, and the measurement code is the Python package `lkmon` with its pytest cases in `tests/`. Testbenches that place a target share `benches/target.inc`, which finds the temperature and the VNW range from the replica alone with the IP disabled. Every transient starts from the disabled state (EN rises from 2 to 3 us), and ramps and steps start 400 us later, once the servo has started. Transients in which a comparator switches are held to 50 ns steps. The pins are fed without series resistance, the reference line has 20 pF and the transients run at reltol 1e-4, because ngspice stopped with a too-small time step at a node fed through a resistor or at the reference pin (see "Transients stopped at a latch flip" in `doc/failures.rst`).
+The leaf cells are xschem schematics in `cells/`, netlisted by `make` with the kit's xschemrc into `build/`. The testbenches are plain ngspice decks in `benches/`, and the measurement code is the Python package `lkmon` with its pytest cases in `tests/`. Testbenches that place a target share `benches/target.inc`, which finds the temperature and the VNW range from the replica alone with the IP disabled. Every transient starts from the disabled state (EN rises from 2 to 3 us), and ramps and steps start 400 us later, once the servo has started. Transients in which a comparator switches are held to 50 ns steps. The pins are fed without series resistance and the transients run at reltol 1e-4, because ngspice stopped with a too-small time step at a node fed through a resistor (see "Transients stopped at a latch flip" in `doc/failures.rst`). The reference line has the architecture's 100 fF; the 20 pF that it had before stood in for a comparator whose latch flips stopped ngspice ("Reference node at a latch flip").
 
 Each run is one single-threaded ngspice process, so its wall time is its CPU time; the model testbench runs its whole-circuit trip beside its block runs, two processes at a time. In the sign-off run of 1fa16a4 the sign-off of `signoff/lkmon.toml` took 22.5 minutes for its rows and 3.2 minutes for its faults on 8 cores, while two to four other simulations shared the machine, and `.ci/run` took 25.9 minutes in all. On a clean clone of 5ad7767, whose circuits and testbenches are those of 1fa16a4, `.ci/run` took 28.5 minutes of wall time and 187 CPU minutes on 8 cores with no other simulation on the machine, and its figures are those of the table above. Per testbench (from the run folders' file times, with eight runs sharing the cores):
 
