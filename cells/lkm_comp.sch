@@ -142,12 +142,6 @@ C {devices/lab_pin.sym} 730 800 0 0 {name=l112 lab=enb}
 C {devices/lab_pin.sym} 770 830 0 0 {name=l113 lab=VSS}
 C {devices/lab_pin.sym} 770 800 0 0 {name=l114 lab=VSS}
 T {reset, holds s low when disabled, hv for low leakage at 100 C} 710 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MPR l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 770 0 0 {name=l115 lab=VDD}
-C {devices/lab_pin.sym} 980 800 0 0 {name=l116 lab=EN}
-C {devices/lab_pin.sym} 1020 830 0 0 {name=l117 lab=sf}
-C {devices/lab_pin.sym} 1020 800 0 0 {name=l118 lab=VDD}
-T {reset, holds sf high when disabled, long for low leakage} 960 850 0 0 0.15 0.15 {}
 C {devices/capa.sym} 0 1000 0 0 {name=C1 m=1 value=1f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 0 970 0 0 {name=l93 lab=in}
 C {devices/lab_pin.sym} 0 1030 0 0 {name=l94 lab=VSS}

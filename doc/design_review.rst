@@ -172,9 +172,9 @@ The architecture was reviewed before design work by working concrete cases throu
    * - S6
      - Trip sample 14 stopped with a too-small time step at the reference node 486 us into its ramp, as FLAG_LO switched, so the trip and ratio rows had no value. The node carried about sixteen thick-oxide stacks of L = 9 um, a thin-oxide diode, the gate line of the window cascodes through a pass gate, and the comparators' bias copies with their drains on the bias diodes behind an enable switch.
      - serious
-     - The stop is the comparator's: alone, with ideal currents, it stopped in 22 of 64 runs of a few hundred flips, because one Newton iteration at the flip of its latch gave nan and every retry started from it; ngspice names the first free node, which is iref in the whole circuit. The Schmitt stage keeps only its switched pull-down (the pull-up feedback MPY and MPW removed), two reset devices hold s and sf with EN low, and the testbenches carry the architecture's 100 fF line again. Tried and not kept: the comparators' bias copies through cascodes, the cascode gate line from its own replica of the reference diode, and reference and window stacks for a window sigma of 0.5%. The runs are in ``doc/failures.rst`` under "Reference node at a latch flip".
+     - The stop is the comparator's: alone, with ideal currents, it stopped in 22 of 64 runs of a few hundred flips, because one Newton iteration at the flip of its latch gave nan and every retry started from it; ngspice names the first free node, which is iref in the whole circuit. The Schmitt stage keeps only its switched pull-down (the pull-up feedback MPY and MPW removed), a reset device holds s low with EN low, and the testbenches carry the architecture's 100 fF line again. Tried and not kept: the comparators' bias copies through cascodes, the cascode gate line from its own replica of the reference diode, and reference and window stacks for a window sigma of 0.5%. The runs are in ``doc/failures.rst`` under "Reference node at a latch flip".
      - ``flips`` testbench (64 runs, 0 stops), trip and ratio rows with 30 samples, ``windows`` testbench (30 seeds)
-     - fixed: 30 of 30 trip samples through with one operating point each (design run, typical, extracted core); the sign-off figures are in the README. The window and reference devices keep their size (0.31 to 0.34% window sigma, under the 0.5% share).
+     - fixed: 30 of 30 trip samples through with one operating point each in the sign-off run named in the README. The window and reference devices keep their size (0.31 to 0.34% window sigma, under the 0.5% share).
    * - S7
      - Thin margins (magnification 1.294 against 1.33 at slow, 0 C, VNW 1.8 V; phase margin 47.2 against 45 deg) and a CI run of 44 minutes against the 30-minute aim.
      - minor

@@ -162,4 +162,4 @@ Reference node at a latch flip
 
    The comparator was then run alone (``flips`` testbench, ``make flips``: one comparator with ideal window and bias currents, its copy current swept in triangles from 0.85 to 1.15 times the window for 4 ms, at 8 periods from 17 to 43 us and 8 windows from 2.5 to 60 nA, typical, schematic). With the second cut's comparator 22 of its 64 runs stopped in the same way (about 15,000 flips, 1.5 stops in 1000), so the reference node takes no part in the stop. With ngspice's debug output on, the stopped runs, alone and in the whole circuit (trip sample 14), reported the node values as nan: one Newton iteration at the flip had produced nan, the kit's compiled transistor models are evaluated at the last iterate, and every retry at a smaller step started from it, down to the least step. The message names the first free node of the list, iref in the whole circuit and bias alone. Traced alone and in the whole circuit, the last accepted point lay where s had risen to about 0.5 V and sf had started to fall. One path at a time was changed in design runs of the same 64 cases: 10 fF on every latch node gave 16 stops, the pull-down of sf starved from an ideal bias 19, a step limit of 10 ns 9, the latch's pull-up feedback alone (MPY and MPW) 23, its switched pull-down alone (MNH and MNX) 1, no feedback 0, and the pull-up switch moved to the supply side 45 (the switched pull-down moved to the ground side as well, 44). The hysteresis referred to the input, at a 6.9 nA window over a 400 us triangle, was the same with and without the pull-up feedback (flag up at 1.0056 and down at 0.9952 of the window, 1.0057 and 0.9953 without). The Schmitt stage now keeps only the switched pull-down: MPY, MPW and their node z are gone, and the ``flips`` testbench gave 0 stops in 64 runs (about 18,900 flips).
 
-   In the sign-off's trip testbench that change let all 30 samples through, but sample 25's flags switched during the start-up hold and on the way up all three tripped early (0.92, 0.53 and 0.44 of the target). Its transient's operating point had failed gmin and source stepping at reltol 1e-4 and ended in ngspice's transient fallback with the reference pin at 0.367 V against 0.433 V in the other samples; the pin then crept up for 400 us on the gates of the reference stacks, and the comparators' bias diodes sat about 50 mV high (design runs of the trip deck, typical, extraction). The second cut's comparator had found the operating point of that sample, and so did the change with the default reltol. Without the pull-up feedback, s and sf were held by leakage alone with EN low. Two reset devices now hold them with EN low, MNR (s to VSS) and MPR (sf to VDD). The reference line of 20 pF in the testbenches was a remedy for the stop now mended, and the testbenches again carry the architecture's 100 fF. With the reset devices the ``flips`` testbench again gave 0 stops in 64 runs, and with them and the 100 fF line all 30 trip samples ran through with one operating point each, sample 25 among them at 0.433 V on the pin, and no transient needed the fallback (design run of the trip testbench, typical, extracted core): trips of -22.6 to +28.4% and ratios of -5.0 to +5.5%, mean and 3 sigma. The trip and ratio rows are taken from the sign-off run named in the README.
+   In the sign-off's trip testbench that change let all 30 samples through, but sample 25's flags switched during the start-up hold and on the way up all three tripped early (0.92, 0.53 and 0.44 of the target). Its transient's operating point had failed gmin and source stepping at reltol 1e-4 and ended in ngspice's transient fallback with the reference pin at 0.367 V against 0.433 V in the other samples; the pin then crept up for 400 us on the gates of the reference stacks, and the comparators' bias diodes sat about 50 mV high (design runs of the trip deck, typical, extraction). The second cut's comparator had found the operating point of that sample, and so did the change with the default reltol. Without the pull-up feedback, s and sf were held by leakage alone with EN low. A reset device, MNR, now holds s low with EN low. The reference line of 20 pF in the testbenches was a remedy for the stop now mended, and the testbenches again carry the architecture's 100 fF. With MNR and a second reset device, MPR (sf to VDD), the ``flips`` testbench again gave 0 stops in 64 runs, and with them and the 100 fF line all 30 trip samples ran through with one operating point each, sample 25 among them at 0.433 V on the pin (design run of the trip testbench, typical, extracted core): trips of -22.6 to +28.4% and ratios of -5.0 to +5.5%, mean and 3 sigma. With both devices, though, the magnification testbench's operating point at slow, 0 C, VNW 1.2 V failed gmin and source stepping and ended in the unsettled transient fallback, so that point gave no value (clean-clone CI of b403910); with either device alone, and with neither, it converged to the ratio of the second cut's comparator (1.0107), and with either alone sample 25's operating point converged at 0.433 V on the pin (design runs of both decks). MPR was removed, and the figures of MNR alone are those of the sign-off run named in the README. The trip and ratio rows are taken from the sign-off run named in the README.
