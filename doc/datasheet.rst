@@ -203,21 +203,21 @@ Minimum, typical and maximum of each figure. The typical value is at the typical
      - fast
      - extraction, sign-off run of 1fa16a4
    * - 1.3x, 1x and 0.75x trip against the programmed leakage
-     - mean and 3 sigma of 29 of 30 mismatch samples (sample 14 stopped in ngspice, so the rows have no value)
-     - -20.0
-     - +1.4 to +2.0 (means)
-     - +24.1
+     - mean and 3 sigma of 30 mismatch samples
+     - -22.7
+     - +2.2 to +2.9 (means)
+     - +28.4
      - %
      - typical
-     - extraction, sign-off run of 1fa16a4
+     - extraction, sign-off run of 913a934
    * - 1.3x and 0.75x trips over the 1x trip, against 1.3 and 0.75
-     - as above, 29 of 30 samples
-     - -5.1
-     - -0.4, +0.3 (means)
-     - +5.6
+     - as above, 30 samples
+     - -5.0
+     - -0.4, +0.2 (means)
+     - +5.5
      - %
      - typical
-     - extraction, sign-off run of 1fa16a4
+     - extraction, sign-off run of 913a934
    * - Apparent hysteresis on the trip ramp
      - 0.375x to 2.21x of the target in 150 us
      - 8.6

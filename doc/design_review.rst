@@ -180,5 +180,5 @@ The architecture was reviewed before design work by working concrete cases throu
      - minor
      - The circuit is unchanged, so both margins stand. The CI time is measured on a clean clone and given in the README.
      - magnification and stability rows, CI time in the README
-     - open for the margins, which stand as at 1fa16a4 because the circuit is unchanged; ``.ci/run`` on a clean clone of 5ad7767 took 28.5 minutes (187 CPU minutes) on 8 cores
+     - open for the margins, which stand as at 1fa16a4 because the circuit is unchanged; ``.ci/run`` on a clean clone of 913a934 took 23.8 minutes (166 CPU minutes) on 8 cores
 

@@ -26,25 +26,25 @@ The design is a second cut at transistor level. The magnifier core is drawn in M
 
 ## Results
 
-The table summarises the sign-off run of `.ci/run` on a clean clone of revision 1fa16a4, with the extracted core, the other blocks' schematics and the kit's corner and mismatch models. Its verdict was SIGNOFF OPEN for `signoff/lkmon.toml` (every failing item is on the list of open items in `signoff/pending`) and SIGNOFF PASS for the drawn core. The transistor figures are the same as in the run of f979da8, since no circuit or testbench of those rows changed. The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical and maximum, and agrees with this table.
+The table summarises the sign-off run of `.ci/run` on a clean clone of revision 913a934, with the extracted core, the other blocks' schematics and the kit's corner and mismatch models. Its verdict was SIGNOFF OPEN for `signoff/lkmon.toml` (every failing item is on the list of open items in `signoff/pending`) and SIGNOFF PASS for the drawn core. Rows whose figures did not change since the run of 1fa16a4 keep their wording; the trip, ratio, settle and model rows are read from the run of 913a934. The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical and maximum, and agrees with this table.
 
 | Row | Limit | Value | Corner | Source | Status |
 |---|---|---|---|---|---|
 | Magnification | 0.75 to 1.33 | 0.99 to 1.05 (typical), 1.00 to 1.29 (slow), 0.99 to 1.02 (fast) | every corner, 0 to 100 C, VNW 1.2 to 1.8 V, IREF 5 nA and 5 uA | extraction (core) | met |
 | Slope, 5 nA to 5 uA | 0.9 to 1.1 | 0.989 to 1.011 | slow (worst) | extraction (core) | met |
 | Top of the monitored span (project row) | at least 5000 nA | 9878 nA | fast | extraction (core) | met |
-| Trip of each flag, mean and 3 sigma | -35 to 35% | -20.0 to +24.1% (29 of 30 samples) | typical | extraction (core) | open, one sample stopped in ngspice |
-| Trip ratios, mean and 3 sigma | -10 to 10% | -5.1 to +5.6% (29 of 30 samples) | typical | extraction (core) | open, as the trip rows |
-| Settle after a 2x step | at most 20 us | 86 us (typical), 94 us (slow), 21.6 us (fast) | slow | extraction (core) | open, see below |
+| Trip of each flag, mean and 3 sigma | -35 to 35% | -22.7 to +28.4% (30 of 30 samples) | typical | extraction (core) | met |
+| Trip ratios, mean and 3 sigma | -10 to 10% | -5.0 to +5.5% (30 of 30 samples) | typical | extraction (core) | met |
+| Settle after a 2x step | at most 20 us | 21.6 to 94.2 us over the three corners, 94.2 us at slow | slow | extraction (core) | open, see below |
 | Supply current, 150 nA target | at most 5 uA | 1.74 to 2.23 uA at VNW 1.2 to 1.8 V | typical | extraction (core) | met |
 | Wrong flag states, typical | 0 | 0 | typical | extraction (core) | met |
 | Wrong flag states, every corner | 0 | 0, with a 5 uA target at fast as well | every corner | extraction (core) | met |
 | Phase margin | at least 45 deg | 47.2 deg | fast, 100 C, VNW 1.2 V | extraction (core) | met |
 | Start-up | at most 500 us | 319 us (typical), 311 us (slow), 86 us (fast) | typical | extraction (core) | met |
-| Model's 1x trip against the transistors' | -10 to 10% | -0.16% (typical), +0.19% (slow), +0.10% (fast) | every corner | model and extraction (core) | met |
+| Model's 1x trip against the transistors' | -10 to 10% | -0.26 to +0.28% over the three corners, +0.28% at slow | every corner | model and extraction (core) | met |
 | Model's magnification at 27 C, VNW 1.5 V (project row) | 0.95 to 1.05 | 0.997 | typical | model fitted on extraction (core) | met |
 
-The mean apparent hysteresis of the trip ramps is 13.8 to 16.2%, which the trip error takes out as the mean of the rising and falling trips. The stretch rows are printed and gate nothing: the magnification is outside 0.85 to 1.15 at slow, 0 C, VNW 1.8 V (1.29), and the flags are valid 146 to 608 us after enable on a supply ramp against 50 us. What limits each, and the changes that were tried, are recorded in `doc/failures.rst` under "Magnification at slow, 0 C, VNW 1.8 V (stretch row)" and "Flags valid after a supply ramp (stretch row)". The drawn core measures 1454 um2; with the other blocks estimated from their devices (`make area`), the monitor takes about 0.116 mm2, most of it the mirror's reference side (see the datasheet's area table).
+The mean apparent hysteresis of the trip ramps was 13.8 to 16.2% in the run of 1fa16a4 (7.6 to 21.5% over the samples in a design run of the trip testbench with the present comparator and its reset devices on s and sf), which the trip error takes out as the mean of the rising and falling trips. The stretch rows are printed and gate nothing: the magnification is outside 0.85 to 1.15 at slow, 0 C, VNW 1.8 V (1.29), and the flags are valid 146 to 608 us after enable on a supply ramp against 50 us. What limits each, and the changes that were tried, are recorded in `doc/failures.rst` under "Magnification at slow, 0 C, VNW 1.8 V (stretch row)" and "Flags valid after a supply ramp (stretch row)". The drawn core measures 1454 um2; with the other blocks estimated from their devices (`make area`), the monitor takes about 0.116 mm2, most of it the mirror's reference side (see the datasheet's area table).
 
 The drawn core passes its own sign-off (`signoff/lkm_core.toml`): no DRC error, an LVS match, the monitor against M1 within 0.998 to 1.003 at every corner on the extracted netlist, and the centroids of M1 and M2 within 0.05 um of each other. The replica drain at 0 V instead of `vdr` gives a magnification of 0.50 to 0.67 at the typical corner (magnification testbench, `ratio_drain_zero`, reported and not judged). The supply current with the 1x comparator resting at its threshold is 0.17 uA at an 8.4 nA target (`idd_rest_ua`).
 
@@ -126,7 +126,7 @@ Each comparator makes its stage bias from a current of IREF that the mirror sink
 
 The leaf cells are xschem schematics in `cells/`, netlisted by `make` with the kit's xschemrc into `build/`. The testbenches are plain ngspice decks in `benches/`, and the measurement code is the Python package `lkmon` with its pytest cases in `tests/`. Testbenches that place a target share `benches/target.inc`, which finds the temperature and the VNW range from the replica alone with the IP disabled. Every transient starts from the disabled state (EN rises from 2 to 3 us), and ramps and steps start 400 us later, once the servo has started. Transients in which a comparator switches are held to 50 ns steps. The pins are fed without series resistance and the transients run at reltol 1e-4, because ngspice stopped with a too-small time step at a node fed through a resistor (see "Transients stopped at a latch flip" in `doc/failures.rst`). The reference line has the architecture's 100 fF; the 20 pF that it had before stood in for a comparator whose latch flips stopped ngspice ("Reference node at a latch flip").
 
-Each run is one single-threaded ngspice process, so its wall time is its CPU time; the model testbench runs its whole-circuit trip beside its block runs, two processes at a time. In the sign-off run of 1fa16a4 the sign-off of `signoff/lkmon.toml` took 22.5 minutes for its rows and 3.2 minutes for its faults on 8 cores, while two to four other simulations shared the machine, and `.ci/run` took 25.9 minutes in all. On a clean clone of 5ad7767, whose circuits and testbenches are those of 1fa16a4, `.ci/run` took 28.5 minutes of wall time and 187 CPU minutes on 8 cores with no other simulation on the machine, and its figures are those of the table above. Per testbench (from the run folders' file times, with eight runs sharing the cores):
+Each run is one single-threaded ngspice process, so its wall time is its CPU time; the model testbench runs its whole-circuit trip beside its block runs, two processes at a time. In the sign-off run of 1fa16a4 the sign-off of `signoff/lkmon.toml` took 22.5 minutes for its rows and 3.2 minutes for its faults on 8 cores, while two to four other simulations shared the machine, and `.ci/run` took 25.9 minutes in all. On a clean clone of 913a934, `.ci/run` took 23.8 minutes of wall time and 166 CPU minutes on 8 cores with no other simulation on the machine, and its figures are those of the table above; in that run the operating points of the settle, function, start-up and ramp testbenches needed ngspice's transient fallback at one or more runs (noted by the sign-off, rows met). Per testbench, in the run of 1fa16a4 (from the run folders' file times, with eight runs sharing the cores):
 
 | Testbench | Runs | Total (min) | Longest run (s) |
 |---|---|---|---|
