@@ -178,7 +178,7 @@ The architecture was reviewed before design work by working concrete cases throu
    * - S7
      - Thin margins (magnification 1.294 against 1.33 at slow, 0 C, VNW 1.8 V; phase margin 47.2 against 45 deg) and a CI run of 44 minutes against the 30-minute aim.
      - minor
-     - The circuit is unchanged, so both margins stand. The CI time is measured on a clean clone and given in the README.
+     - The comparator change keeps both margins (magnification 1.293 at slow, 0 C, VNW 1.8 V; phase margin 47.2 deg; clean-clone run of 913a934). The CI time is measured on a clean clone and given in the README.
      - magnification and stability rows, CI time in the README
-     - open for the margins, which stand as at 1fa16a4 because the circuit is unchanged; ``.ci/run`` on a clean clone of 913a934 took 23.8 minutes (166 CPU minutes) on 8 cores
+     - open for the margins, which stand as at 1fa16a4 (1.293 and 47.2 deg in the run of 913a934); ``.ci/run`` on a clean clone of 913a934 took 23.8 minutes (166 CPU minutes) on 8 cores
 
