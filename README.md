@@ -44,7 +44,7 @@ The table summarises the sign-off run of `.ci/run` on a clean clone of revision 
 | Model's 1x trip against the transistors' | -10 to 10% | -0.26 to +0.28% over the three corners, +0.28% at slow | every corner | model and extraction (core) | met |
 | Model's magnification at 27 C, VNW 1.5 V (project row) | 0.95 to 1.05 | 0.997 | typical | model fitted on extraction (core) | met |
 
-The mean apparent hysteresis of the trip ramps was 13.8 to 16.2% in the run of 1fa16a4 (7.6 to 21.5% over the samples in a design run of the trip testbench with the present comparator and its reset devices on s and sf), which the trip error takes out as the mean of the rising and falling trips. The stretch rows are printed and gate nothing: the magnification is outside 0.85 to 1.15 at slow, 0 C, VNW 1.8 V (1.29), and the flags are valid 146 to 608 us after enable on a supply ramp against 50 us. What limits each, and the changes that were tried, are recorded in `doc/failures.rst` under "Magnification at slow, 0 C, VNW 1.8 V (stretch row)" and "Flags valid after a supply ramp (stretch row)". The drawn core measures 1454 um2; with the other blocks estimated from their devices (`make area`), the monitor takes about 0.116 mm2, most of it the mirror's reference side (see the datasheet's area table).
+The mean apparent hysteresis of the trip ramps was 13.8 to 16.2% in the run of 1fa16a4 (7.6 to 21.5% over the samples in a design run of the trip testbench with this comparator and a second reset device on sf, since removed), which the trip error takes out as the mean of the rising and falling trips. The stretch rows are printed and gate nothing: the magnification is outside 0.85 to 1.15 at slow, 0 C, VNW 1.8 V (1.29), and the flags are valid 146 to 608 us after enable on a supply ramp against 50 us. What limits each, and the changes that were tried, are recorded in `doc/failures.rst` under "Magnification at slow, 0 C, VNW 1.8 V (stretch row)" and "Flags valid after a supply ramp (stretch row)". The drawn core measures 1454 um2; with the other blocks estimated from their devices (`make area`), the monitor takes about 0.116 mm2, most of it the mirror's reference side (see the datasheet's area table).
 
 The drawn core passes its own sign-off (`signoff/lkm_core.toml`): no DRC error, an LVS match, the monitor against M1 within 0.998 to 1.003 at every corner on the extracted netlist, and the centroids of M1 and M2 within 0.05 um of each other. The replica drain at 0 V instead of `vdr` gives a magnification of 0.50 to 0.67 at the typical corner (magnification testbench, `ratio_drain_zero`, reported and not judged). The supply current with the 1x comparator resting at its threshold is 0.17 uA at an 8.4 nA target (`idd_rest_ua`).
 
