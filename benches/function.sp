@@ -15,6 +15,7 @@ set lowfactor = 0.4
 set highfactor = 1.85
 .endc
 .include target.inc
+.include hold.inc
 
 .control
 if $feasible = 0
@@ -24,11 +25,17 @@ end
 * start-up and hold, ramp up, hold, ramp down
 alter iref dc = $target
 alter vwell dc = $vnwstart
-alter @vwell[pwl] = [ 0 $vnwstart 400u $vnwstart 700u $vnwstop 720u $vnwstop 1020u $vnwstart ]
+let rampup = $hold + 300u
+set rampup = $&rampup
+let rampturn = $hold + 320u
+set rampturn = $&rampturn
+let rampend = $hold + 620u
+set rampend = $&rampend
+alter @vwell[pwl] = [ 0 $vnwstart $hold $vnwstart $rampup $vnwstop $rampturn $vnwstop $rampend $vnwstart ]
 * transients at reltol 1e-4: at the default some runs stopped at the reference pin during
 * the enable edge, and the dc searches at the slow corner are too slow at 1e-4
 option reltol = 1e-4
-tran 0.2u 1020u 0 50n
+tran 0.2u $rampend 0 50n
 option reltol = 1e-3
 let leak = abs(@n.xrep.nsg13_lv_pmos[ids]) / 1000
 let target = leak * 0 + $target
@@ -43,9 +50,9 @@ set target = 5u
 if $feasible = 1
   alter iref dc = $target
   alter vwell dc = $vnwstart
-  alter @vwell[pwl] = [ 0 $vnwstart 400u $vnwstart 700u $vnwstop 720u $vnwstop 1020u $vnwstart ]
+  alter @vwell[pwl] = [ 0 $vnwstart $hold $vnwstart $rampup $vnwstop $rampturn $vnwstop $rampend $vnwstart ]
   option reltol = 1e-4
-  tran 0.2u 1020u 0 50n
+  tran 0.2u $rampend 0 50n
   let leak = abs(@n.xrep.nsg13_lv_pmos[ids]) / 1000
   let target = leak * 0 + $target
   wrdata function_top.txt leak target v(flag_hi) v(flag_nom) v(flag_lo) v(vdd)

@@ -172,7 +172,7 @@ def main():
     # the transistors' 1x trip: mean in log of the rising and falling trip, and where it happened
     text = finish(trip_run)
     record = lkmon.read_table(folder / "model_trip.txt", ["leak", "nom", "vdd", "vnw"])
-    kept = record["scale"] >= 390e-6
+    kept = record["scale"] >= lkmon.read_hold(ROOT / "benches" / "hold.inc") - 10e-6
     leak, flag, vnw = record["leak"][kept], record["nom"][kept], record["vnw"][kept]
     rising, falling, transistor = lkmon.ramp_trips(leak, {"nom": flag}, record["vdd"][0])["nom"]
     peak = numpy.argmax(leak)

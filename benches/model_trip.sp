@@ -16,6 +16,7 @@ set lowfactor = 0.8
 set highfactor = 1.25
 .endc
 .include target.inc
+.include hold.inc
 
 .control
 if $feasible = 0
@@ -36,7 +37,7 @@ alter vtrim2 dc = $&level2
 alter vtrim1 dc = $&level1
 alter vtrim0 dc = $&level0
 
-* 400 us for the servo to start, then up in 300 us and back: at the slow corner ramps of 100 us
+* the start-up hold (hold.inc) for the servo to start, then up in 300 us and back: at the slow corner ramps of 100 us
 * gave rising and falling trips -5% apart and a mean 1.9% higher than ramps of 300 us (+4.5% apart)
 * the reference is set so that the trim code's design 1x trip, (9 + code) / 12 of it, is the target
 let reference = $target * 12 / (9 + code)
@@ -44,9 +45,15 @@ let shown = reference * 1e9
 echo "iref_na = $&shown"
 alter iref dc = $&reference
 alter vwell dc = $vnwstart
-alter @vwell[pwl] = [ 0 $vnwstart 400u $vnwstart 700u $vnwstop 710u $vnwstop 1010u $vnwstart ]
+let rampup = $hold + 300u
+set rampup = $&rampup
+let rampturn = $hold + 310u
+set rampturn = $&rampturn
+let rampend = $hold + 610u
+set rampend = $&rampend
+alter @vwell[pwl] = [ 0 $vnwstart $hold $vnwstart $rampup $vnwstop $rampturn $vnwstop $rampend $vnwstart ]
 option reltol = 1e-4
-tran 0.2u 1010u 0 50n
+tran 0.2u $rampend 0 50n
 let leak = abs(@n.xrep.nsg13_lv_pmos[ids]) / 1000
 wrdata model_trip.txt leak v(flag_nom) v(vdd) v(vnw)
 .endc

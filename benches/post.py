@@ -10,8 +10,9 @@ import lkmon  # noqa: E402
 
 FLAGS = ("hi", "nom", "lo")
 
-# every ramp starts 400 us after enable, once the servo has started
-RAMP_START = 390e-6
+# every ramp and step starts at the end of the start-up hold after enable, once the servo has started
+HOLD = lkmon.read_hold(Path(__file__).resolve().parent / "hold.inc")
+RAMP_START = HOLD - 10e-6
 WINDOWS = {"hi": 1.3, "nom": 1.0, "lo": 0.75}
 
 
@@ -53,23 +54,47 @@ def trim():
     show("nom_trip_na", mean * 1e9)
 
 
+SERVO_NODES = ["vg", "d1", "d2", "o"]
+
+
+def servo_response(record, edges, vdd):
+    """Each flag's opposing charge after each edge, and the travel of the servo's nodes.
+
+    The charge is the servo's error against each flag's overdrive (lkmon.servo_charge); a
+    travel is the span of a node from the edge to the end of its window, and the change of
+    vg is its final value against the one before the edge.
+    """
+    time = record["scale"]
+    for name, start, end, rising in edges:
+        for flag in FLAGS:
+            charge = lkmon.servo_charge(time, record["vg"], record[f"copy{flag}"], vdd, start, end, rising)
+            show(f"{flag}_charge_{name}_fc", 1e15 * charge)
+        inside = (time >= start) & (time <= end)
+        for node, trace in (("d1", record["d1"]), ("d2", record["d2"]), ("o_d2", record["o"] - record["d2"]), ("o", record["o"])):
+            show(f"{node}_travel_{name}_mv", 1e3 * (trace[inside].max() - trace[inside].min()))
+        before = numpy.interp(start - 1e-6, time, record["vg"])
+        show(f"vg_change_{name}_mv", 1e3 * (numpy.interp(end, time, record["vg"]) - before))
+
+
 def settle():
     sweep = after(table("settle_sweep.txt", ["leak", *FLAGS, "vdd"]), RAMP_START)
-    step = table("settle_step.txt", ["leak", *FLAGS, "vdd", "vg"])
+    step = table("settle_step.txt", ["leak", *FLAGS, "vdd", *SERVO_NODES, *(f"copy{flag}" for flag in FLAGS)])
     vdd = sweep["vdd"][0]
     trips = ramp_trips(sweep, vdd)
     time = step["scale"]
-    high = numpy.interp(490e-6, time, step["leak"])
-    low = numpy.interp(590e-6, time, step["leak"])
+    high = numpy.interp(HOLD + 90e-6, time, step["leak"])
+    low = numpy.interp(HOLD + 190e-6, time, step["leak"])
     for flag in FLAGS:
         show(f"{flag}_overdrive_up_pct", 100 * (high / trips[flag] - 1))
         show(f"{flag}_overdrive_down_pct", 100 * (1 - low / trips[flag]))
-    for moment in (399e-6, 499e-6, 599e-6):
+    for moment in (HOLD - 1e-6, HOLD + 99e-6, HOLD + 199e-6):
         show(f"vg_at_{moment * 1e6:.0f}us", numpy.interp(moment, time, step["vg"]))
+
+    servo_response(step, (("up", HOLD, HOLD + 100e-6, True), ("down", HOLD + 100e-6, time[-1], False)), vdd)
 
     # every flag must move on both edges, so each is required in turn
     worst = 0
-    for start, end in ((400e-6, 500e-6), (500e-6, time[-1])):
+    for start, end in ((HOLD, HOLD + 100e-6), (HOLD + 100e-6, time[-1])):
         inside = time <= end
         flags = {flag: step[flag][inside] for flag in FLAGS}
         for flag in FLAGS:
@@ -126,10 +151,11 @@ def ramp():
 
 
 def wellstep():
-    record = table("wellstep.txt", ["monitored", "leak", "vg"])
+    record = table("wellstep.txt", ["monitored", "leak", "vg", "vdd", "d1", "d2", "o", *(f"copy{flag}" for flag in FLAGS)])
     time = record["scale"]
-    for name, start, stop in (("up", 400e-6, 600e-6), ("down", 600e-6, time[-1])):
+    for name, start, stop in (("up", HOLD, HOLD + 200e-6), ("down", HOLD + 200e-6, time[-1])):
         show(f"within_3pct_{name}_us", 1e6 * lkmon.time_within(time, record["monitored"], start, stop, 0.03))
+    servo_response(record, (("up", HOLD, HOLD + 200e-6, True), ("down", HOLD + 200e-6, time[-1], False)), record["vdd"][0])
 
 
 def coldstart():

@@ -15,20 +15,27 @@ set lowfactor = 0.375
 set highfactor = 2.21
 .endc
 .include target.inc
+.include hold.inc
 
 .control
 if $feasible = 0
   quit 1
 end
 
-* 400 us for the servo to start, then up in 150 us and back, slow against the flag delay
+* the start-up hold (hold.inc) for the servo to start, then up in 150 us and back, slow against the flag delay
 alter iref dc = $target
 alter vwell dc = $vnwstart
-alter @vwell[pwl] = [ 0 $vnwstart 400u $vnwstart 550u $vnwstop 560u $vnwstop 710u $vnwstart ]
+let rampup = $hold + 150u
+set rampup = $&rampup
+let rampturn = $hold + 160u
+set rampturn = $&rampturn
+let rampend = $hold + 310u
+set rampend = $&rampend
+alter @vwell[pwl] = [ 0 $vnwstart $hold $vnwstart $rampup $vnwstop $rampturn $vnwstop $rampend $vnwstart ]
 * transients at reltol 1e-4: at the default some runs stopped at the reference pin during
 * the enable edge, and the dc searches at the slow corner are too slow at 1e-4
 option reltol = 1e-4
-tran 0.2u 710u 0 50n
+tran 0.2u $rampend 0 50n
 let leak = abs(@n.xrep.nsg13_lv_pmos[ids]) / 1000
 let target = leak * 0 + $target
 wrdata trip.txt leak target v(flag_hi) v(flag_nom) v(flag_lo) v(vdd)

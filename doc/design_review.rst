@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by working concrete cases through it (headroom, range, stability and start-up at the worst corner, budgets and CPU time). A second review of the architecture added cases C1 to C3. A review of the first cut and its sign-off run added findings F1 to F7, a review of the revised architecture added R11 to R16, and a review of the second cut added S6 and S7 for the reference input. The table keeps each failing case, its severity, the fix and the testbench or run that covers it. Status is as of the sign-off run named in the README.
+The architecture was reviewed before design work by working concrete cases through it (headroom, range, stability and start-up at the worst corner, budgets and CPU time). A second review of the architecture added cases C1 to C3. A review of the first cut and its sign-off run added findings F1 to F7, a review of the revised architecture added R11 to R16, and a review of the second cut added S1 to S5 for the servo and S6 and S7 for the reference input. The table keeps each failing case, its severity, the fix and the testbench or run that covers it. Status is as of the sign-off run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -169,6 +169,36 @@ The architecture was reviewed before design work by working concrete cases throu
      - vdr is 5/12 of VDD, made by a divider and buffered into the source of a replica cascode that carries the pair current. The bench replica's drain is 5/12 of the IP's VDD pin.
      - magnification testbench prints vd of each VNW device
      - fixed in the block runs: vd within -45 to +20 mV of vdr at every corner
+   * - S1
+     - The Miller capacitor runs from o to d2, and d2 follows the pair mirror's diode node d1, which moves about 23 mV for a 2x step of the pair current after first dipping; its charge comes back as an M1-M2 error. The follower's level shift also grew 17.7 mV through a step, because its bias followed the leakage leg. Monitored current 1.33x and 0.70x after a 2x well step, 66 and 86 us to 3%.
+     - serious
+     - Planned: d1 held at a fixed voltage by a regulated pair mirror, internal biases from the reference near the target. Built: the follower's reference part (5 x IREF against 2.3 pair currents from the leakage leg), which cut the level-shift change to about 3 mV. Two forms of the regulated mirror were built in design runs and failed (an integrating amplifier oscillated, a diode-loaded one ran out of range); see "Well step settling" in the failure log.
+     - ``wellstep`` block run and settle testbench, which print d1, d2, o - d2 and o and each flag's charge; decomposition with ideal holds in the failure log
+     - open: the level shift is fixed; d1 and d2 still travel about 45 mV through a step (settle testbench, typical)
+   * - S2
+     - A servo that is within 5% 10 us after the step still fails the row: FLAG_LO has 5.7% of overdrive after the down edge and FLAG_HI 8.8% after the up edge, and the 1.1 mV final change of vg (3.2%) tracked by a 16 us loop withholds about 1.3 fC.
+     - serious
+     - Budget per flag and edge: the servo's error against the overdrive at most 0.3 fC, loop time constant at most 2.6 us at the settle point, integrator travel at most the final change of vg plus 0.3 mV.
+     - settle testbench and ``wellstep`` block run print each flag's charge (``lkmon.servo_charge``) and the travel of o against the change of vg
+     - open: the charge is tens of femtocoulombs; with the present amplifier and an ideal pair mirror, a Miller capacitor of 96 fF left the down edge outside 3% after 200 us and one of 54 fF swung the monitored current by -88 to +218% (``wellstep`` design runs), so the amplifier limits the loop before the mirror does
+   * - S3
+     - The gate-to-well kick of vg (-29 mV) reaches M1 but not M2, about 2 fC of false M1 charge; a follower at a fixed ratio of IREF strong enough to hold vg alone would cost about 28 x IREF.
+     - serious
+     - M1 may get its own follower from o; the follower's reference current is capped near 0.15 uA at the supply row's target.
+     - ``wellstep`` design runs with an ideal and a transistor follower of M1; supply row
+     - open: with the other paths ideal, an ideal kick-free M1 follower cut the charge from 11.0 and 3.9 to 1.5 and 1.7 fC (schematic core), but a transistor follower of M1 beside the present servo changed nothing (28.4 against 29.4 fC), so the core was not split; the follower's reference part is 5 x IREF
+   * - S4
+     - At 0.75 nA a simply matched pair mirror is too slow: about 140 um2 a device for the 2.5% share gives a 25 us pole at d1, and the present 2 x 37.5 um2 gives 4.8% and about a 7 us pole.
+     - serious
+     - Regulated pair mirror with ND1 and ND2 of about 40 um by 3.5 um, the common gate driven by an amplifier from a reference-set current, its own phase margin at the least and most leaky points.
+     - 30-seed M1-to-M2 run and the regulating loop's margin in the stability testbench, once the mirror exists
+     - open: not built into the servo; the two forms tried are in the failure log, and the estimate there is about 40 pair currents to drive the common gate at a 55 fF Miller capacitor
+   * - S5
+     - A symmetric comparison on diode loads turns the amplifier's offset into servo error (about 12%), eats the slow-corner magnification margin and has no phase margin at about 3 pA.
+     - serious
+     - Ruled out.
+     - none; recorded so that it is not tried
+     - not tried
    * - S6
      - Trip sample 14 stopped with a too-small time step at the reference node 486 us into its ramp, as FLAG_LO switched, so the trip and ratio rows had no value. The node carried about sixteen thick-oxide stacks of L = 9 um, a thin-oxide diode, the gate line of the window cascodes through a pass gate, and the comparators' bias copies with their drains on the bias diodes behind an enable switch.
      - serious

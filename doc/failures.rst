@@ -107,6 +107,66 @@ Well step settling
 
    With the extracted core and the testbench pins fed without series resistance, the ``wellstep`` run at typical gives 66 and 86 us. The flags of the settle testbench change within 5 us (up) and 10 us (down) of the step, but about 30 us later the servo moves vg by up to 20 mV and FLAG_HI (up) or FLAG_LO (down) changes again for about 40 us, so the settle row reads 86 us at typical, 94 us at slow and 21.6 us at fast (sign-off run of ba9dfca). Three more changes were tried on the ``wellstep`` run at typical: the devices on the bias leg's diode node five times smaller, so that the leg follows the step faster (70 and 55 us to within 3 and 7%), the follower biased from the floor alone (145 us to 3%), and the follower's bias four and sixteen times larger, which halves the kick of vg at the step (78 and 59 us up, 100 and 82 us down), and 10 pF on vcas, which holds the cascode gates still through the step (68 and 98 us). None was kept, because none removes the excursion of vg. The row stays open.
 
+   The response was then decomposed with one path held ideal at a time, in design runs of the ``wellstep`` testbench at typical, 27 C, IREF 5 nA, 3.54 to 7.07 nA (extracted core, the other blocks' schematics; the holds are ideal sources at the node's value before the step, and the ideal pair mirror is a source that holds d1 with a current-controlled source that copies its current into d2). Excursion is the extreme of the monitored current against its final value from 2 us after the edge; the charge is the servo's error against a rising flag after the up edge and a falling flag after the down edge (``lkmon.servo_charge``), over 200 us.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Held ideal
+        - Excursion up, down (%)
+        - Travel of o up, down (mV)
+        - To 5% up, down (us)
+        - To 3% up, down (us)
+        - Charge up, down (fC)
+      * - nothing
+        - -30.5/+48.8, -55.3/+34.5
+        - 35.7, 50.9
+        - 62.3, 79.3
+        - 65.7, 86.3
+        - 56.5, 31.5
+      * - vg (the servo opened)
+        - -44.6/+0.7, -2.4/+53.3
+        - 31.0, 32.4
+        - 5.8, 6.4
+        - 6.4, 6.8
+        - 0, 0
+      * - the servo's biases (pb, nl, nx, ifl)
+        - -21.9/+55.0, -49.0/+9.5
+        - 32.2, 46.9
+        - 53.3, 67.1
+        - 55.5, 75.8
+        - 30.0, 7.4
+      * - d1 (ideal regulated pair mirror)
+        - -17.8/+41.6, -51.2/+59.6
+        - 21.9, 46.7
+        - 72.9, 106.5
+        - 95.8, 152.3
+        - 32.3, 27.5
+      * - vcas
+        - -25.1/+85.4, -51.4/+22.2
+        - 27.8, 44.5
+        - 65.2, 88.6
+        - 69.5, 97.5
+        - 51.0, 32.4
+      * - d1 and the biases
+        - -11.7/+47.6, -46.2/+37.2
+        - 22.8, 53.4
+        - 73.4, 115.2
+        - 101.8, 121.5
+        - 19.3, 14.2
+      * - d1, the biases and vcas
+        - -12.4/+78.1, -45.9/+30.8
+        - 24.1, 58.2
+        - 70.3, 115.5
+        - 98.4, 121.8
+        - 20.8, 14.3
+
+   With vg held the monitored current is within 3% after 6.4 and 6.8 us, which is the sense chain; everything beyond that is the servo. The follower's leakage-following bias is the largest single path (half the charge of the up edge), and the ideal mirror removes the travel of d2 but not the travel of o. With the schematic core in place of the extraction, the same three paths held ideal gave 11.0 and 3.9 fC (o travelling 5.0 and 2.5 mV), and adding an ideal follower of M1 alone, free of the gate-to-well kick (M1's gate at o plus a fixed level shift, with the biases held), gave 1.5 and 1.7 fC and 6.2 and 5.3 us to 3%, the floor set by the sense chain. The remainder with the extraction comes from the extracted vd1, whose diffusion the extraction counts twice (see the open item ``core_extraction``): 76 fF more than vd2 facing the well, 12.8 fC of false M1 charge at a 0.169 V step. With the kit's recomputation of the areas suppressed in the extracted netlist (as = 0 set to 1e-40), the unmodified circuit gave 65.5 and 49.2 fC, close to the schematic core's 69.0 and 60.6 fC.
+
+   Kept: the follower's reference part. The mirror's floor tap now sinks IREF/2 (was IREF/20), and the follower takes ten units of it, 5 x IREF, beside seven units of the leakage leg (2.3 pair currents); the amplifier's tail floor and the vcas amplifier's floor keep IREF/10 and IREF/20. A 2x step then moves the follower's level shift by about 3 mV instead of 18. With the final sizes (below), the ``wellstep`` run at typical gives 29.3 and 6.9 fC and 49.4 and 61.2 us to 3% (d1 travelling 47 and 73 mV), and the settle testbench 61.8 us at typical, 52.7 us at slow and 16.3 us at fast (design runs of the block and sign-off testbenches, extracted core; was 86, 94 and 21.6 us). The follower's reference copy was first 40 um wide: its drain on vg cost the phase margin 0.6 deg at fast, 100 C, VNW 1.2 V (46.5 deg), and shorter copies (0.25 and 0.5 um) left the magnification testbench at slow, 0 C, VNW 1.5 V in a second, unsettled state (0.15 and 0.19); the floor diode is now at w/l 1 and the copy 10 um by 1 um. With six leakage units the margin was 47.1 deg, with seven in seven fingers the magnification operating point at slow, 0 C, VNW 1.2 V failed, and seven in four fingers gave 48.0 deg and 1.283 (design runs of the sign-off's stability and magnification testbenches).
+
+   Two forms of the regulated pair mirror were built in design runs of the ``wellstep`` testbench at typical (ND1 and ND2 thick-oxide, 40 um by 3.5 um, on a common gate gn; a thick-oxide PMOS pair compares d1 with the divider's 2/12 tap and a low-voltage NMOS follower, biased from the reference and the leakage leg, drives gn; Miller capacitor 0.34 pF as before). They count as attempts 1 and 2 for the settle row. Attempt 1, a current-mirror load with 96 fF on its output: the loop has two integrators, the amplifier output and d1, and it oscillated from the start (d1 0.0 to 0.49 V, vg at VDD for tens of microseconds). Attempt 2, diode loads: the gain is about one and the diode's voltage sits a follower's gate voltage short of what ND1 needs, so d1 rose to 0.9 to 1.0 V and the servo lost its operating range before the step. What the form needs, worked out from these runs: the loop that holds d1 must be faster than the servo by about two, and its second pole, the common gate of about 0.55 pF, faster again, so the gate's driver needs about (0.55 pF / Cc) x 4 times the pair current, about 40 pair currents at the 55 fF of the settle budget, at every leakage where the loop runs, and the amplifier needs a compensation that keeps one integrator across six decades of pair current. An ideal hold of the amplifier's d1 input from 5 us before the step (d2 then held still, d1 free) was worse (115.6 and 48.9 fC), because ND2 then copied at a different drain voltage (about 0.5% per 10 mV with L = 0.5 um). None of these was kept, and the row stays open.
+
 Comparator clamp of thick-oxide devices
    A thick-oxide PMOS clamp stopped conducting at 5 nA by body effect, so the node rose 0.27 V and the rising and falling trips on a ramp were 7% apart. A thick-oxide NMOS source clamp needed two thresholds, above 1.08 V at slow, 0 C. The clamp is now a stack of three minimum low-voltage NMOS and a long low-voltage PMOS with its well at VDD, at most 16.5 pA at a 5 nA decision and 100 C.
 

@@ -1,6 +1,7 @@
 """Figures of the leakage monitor from ngspice output."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy
@@ -191,6 +192,50 @@ def time_within(t, y, t_start, t_stop, tolerance):
     if settled > t_stop - 0.1 * (t_stop - t_start):
         raise ValueError("the trace has not settled by the last tenth of the window")
     return float(settled - t_start)
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def read_hold(path):
+    """The testbenches' start-up hold in seconds, from the line `set hold = VALUE` of an include."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"no hold file: {error}") from error
+    found = re.findall(r"^\s*set\s+hold\s*=\s*([0-9.eE+-]+)([fpnumk]?)\s*$", text, flags=re.M)
+    if len(found) != 1:
+        raise ValueError(f"{path} does not set the hold exactly once")
+    number, scale = found[0]
+    try:
+        return float(number) * SCALE.get(scale, 1.0)
+    except ValueError as error:
+        raise ValueError(f"{path}: the hold {number}{scale} is not a number") from error
+
+
+def servo_charge(t, vg, copy, vdd, t_edge, t_end, rising):
+    """Charge that the servo's error takes from a flag's overdrive between t_edge and t_end.
+
+    The monitor follows vg as 10 ** ((VDD - vg) / S), and the magnifier holds VDD - vg at
+    S log10(10) = S, so the error of the copy current against its value at the final vg is
+    eps = 10 ** ((vg_final - vg) / S) - 1 with S = VDD - vg_final. A rising flag loses the
+    copy's deficit, copy * -eps / (1 + eps), where it is positive; a falling flag its excess.
+    """
+    t, vg, copy = (numpy.asarray(a, dtype=float) for a in (t, vg, copy))
+    if not (t.shape == vg.shape == copy.shape) or t.size < 2 or not t[0] <= t_edge < t_end <= t[-1]:
+        raise ValueError("the window is not inside the record")
+    if not (numpy.all(numpy.isfinite(vg)) and numpy.all(numpy.isfinite(copy))):
+        raise ValueError("NaN in the trace")
+    final = float(numpy.interp(t_end, t, vg))
+    swing = vdd - final
+    if swing <= 0:
+        raise ValueError("vg is not below VDD")
+    inside = (t > t_edge) & (t < t_end)
+    times = numpy.concatenate(([t_edge], t[inside], [t_end]))
+    error = 10 ** ((final - numpy.interp(times, t, vg)) / swing) - 1
+    lost = numpy.interp(times, t, copy) * error / (1 + error) * (-1 if rising else 1)
+    lost = numpy.maximum(lost, 0)
+    return float(numpy.sum((lost[1:] + lost[:-1]) / 2 * numpy.diff(times)))
 
 
 def mean_over(t, y, t_start, t_stop):

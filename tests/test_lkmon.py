@@ -199,3 +199,44 @@ def test_time_within_refuses_an_unsettled_or_short_record():
         lkmon.time_within(t, numpy.where(t < 9.95e-6, 1.0, 2.0), 0, 10e-6, 0.03)
     with pytest.raises(ValueError):
         lkmon.time_within(t, t * 0 + 1, 5e-6, 20e-6, 0.03)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_servo_charge_of_a_decaying_vg_error(rising):
+    # vg 1 mV off its final value (S = 100 mV), decaying with 2 us, on a 5 nA copy:
+    # the copy is 10 ** (-0.01) of its final value, so the error is 2.3% of 5 nA for about 2 us
+    t = numpy.linspace(0, 100e-6, 20001)
+    offset = 1e-3 * numpy.exp(-t / 2e-6) * (1 if rising else -1)
+    vg = 1.1 + offset
+    copy = 5e-9 * 10 ** (-offset / 0.1)
+    expected = 5e-9 * (1 - 10 ** -0.01) * 2e-6
+    assert lkmon.servo_charge(t, vg, copy, 1.2, 0, 100e-6, rising) == pytest.approx(expected, rel=0.02)
+    # the same error helps a flag moving the other way
+    assert lkmon.servo_charge(t, vg, copy, 1.2, 0, 100e-6, not rising) == 0
+
+
+def test_servo_charge_refuses_a_bad_record():
+    t = numpy.linspace(0, 1e-6, 11)
+    with pytest.raises(ValueError):
+        lkmon.servo_charge(t, t * 0 + 1.1, t[:5], 1.2, 0, 1e-6, True)
+    with pytest.raises(ValueError):
+        lkmon.servo_charge(t, t * 0 + 1.1, t * 0 + 1e-9, 1.2, 0, 2e-6, True)
+    with pytest.raises(ValueError):
+        lkmon.servo_charge(t, t * 0 + 1.3, t * 0 + 1e-9, 1.2, 0, 1e-6, True)
+
+
+def test_read_hold(tmp_path):
+    hold = tmp_path / "hold.inc"
+    hold.write_text("* hold\n.control\nset hold = 400u\n.endc\n")
+    assert lkmon.read_hold(hold) == pytest.approx(400e-6)
+    assert lkmon.read_hold(Path(__file__).parent.parent / "benches" / "hold.inc") > 0
+
+
+@pytest.mark.parametrize("text", ["set hold = 400u\nset hold = 300u\n", "* no hold\n", "set hold = fourhundred\n"])
+def test_read_hold_refuses_a_missing_or_doubled_value(tmp_path, text):
+    hold = tmp_path / "hold.inc"
+    hold.write_text(text)
+    with pytest.raises(ValueError):
+        lkmon.read_hold(hold)
+    with pytest.raises(ValueError):
+        lkmon.read_hold(tmp_path / "missing.inc")
