@@ -619,12 +619,12 @@ C {devices/lab_pin.sym} 1820 3830 0 0 {name=l398 lab=xblo}
 C {devices/lab_pin.sym} 1820 3800 0 0 {name=l399 lab=VSS}
 C {devices/lab_pin.sym} 1780 3800 0 0 {name=l400 lab=EN}
 T {enable switch} 1860 3780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 3800 0 0 {name=MFL l=9u w=14.4u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 3800 0 0 {name=MFL l=9u w=1.44u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 3770 0 0 {name=l401 lab=xfl}
 C {devices/lab_pin.sym} 2420 3830 0 0 {name=l402 lab=VSS}
 C {devices/lab_pin.sym} 2420 3800 0 0 {name=l403 lab=VSS}
 C {devices/lab_pin.sym} 2380 3800 0 0 {name=l404 lab=IREF}
-T {iref/2, one segment: the servo's reference-set biases} 2460 3780 0 0 0.2 0.2 {}
+T {iref/20, one segment} 2460 3780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 3800 0 0 {name=MSFL l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3020 3770 0 0 {name=l405 lab=ifl}
 C {devices/lab_pin.sym} 3020 3830 0 0 {name=l406 lab=xfl}

@@ -69,12 +69,12 @@ C {devices/lab_pin.sym} 1540 500 0 0 {name=p42 lab=pb}
 C {devices/lab_pin.sym} 1580 530 0 0 {name=p43 lab=pb}
 C {devices/lab_pin.sym} 1580 500 0 0 {name=p44 lab=VDD}
 T {bias diode} 1600 430 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 500 0 0 {name=PFL w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 500 0 0 {name=PFL w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1840 470 0 0 {name=p45 lab=VDD}
 C {devices/lab_pin.sym} 1800 500 0 0 {name=p46 lab=ifl}
 C {devices/lab_pin.sym} 1840 530 0 0 {name=p47 lab=ifl}
 C {devices/lab_pin.sym} 1840 500 0 0 {name=p48 lab=VDD}
-T {floor diode at w/l 1: the mirror sinks iref/2 from ifl, one floor unit} 1860 430 0 0 0.12 0.12 {}
+T {floor diode, the mirror sinks iref/20 from ifl} 1860 430 0 0 0.12 0.12 {}
 T {amplifier} 0 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=PTA w=48u l=1u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 0 {name=p49 lab=VDD}
@@ -82,12 +82,12 @@ C {devices/lab_pin.sym} -20 800 0 0 {name=p50 lab=pb}
 C {devices/lab_pin.sym} 20 830 0 0 {name=p51 lab=tail}
 C {devices/lab_pin.sym} 20 800 0 0 {name=p52 lab=VDD}
 T {12 units of pb, a tail of four pair currents} 40 730 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 800 0 0 {name=PTB w=1u l=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 800 0 0 {name=PTB w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 770 0 0 {name=p53 lab=VDD}
 C {devices/lab_pin.sym} 240 800 0 0 {name=p54 lab=ifl}
 C {devices/lab_pin.sym} 280 830 0 0 {name=p55 lab=tail}
 C {devices/lab_pin.sym} 280 800 0 0 {name=p56 lab=VDD}
-T {w/l 0.2, iref/10 as in the second cut: the tail floor only keeps the amplifier alive} 300 730 0 0 0.12 0.12 {}
+T {two units of the floor} 300 730 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 800 0 0 {name=PI1 w=20u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 770 0 0 {name=p57 lab=tail}
 C {devices/lab_pin.sym} 500 800 0 0 {name=p58 lab=d1}
@@ -143,18 +143,18 @@ C {devices/lab_pin.sym} -20 1100 0 0 {name=p90 lab=o}
 C {devices/lab_pin.sym} 20 1130 0 0 {name=p91 lab=VSS}
 C {devices/lab_pin.sym} 20 1100 0 0 {name=p92 lab=VDD}
 T {follower lifts o so that pco keeps its drain voltage} 40 1030 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 1100 0 0 {name=PFA w=28u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1100 0 0 {name=PFA w=24u l=1u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 1070 0 0 {name=p93 lab=VDD}
 C {devices/lab_pin.sym} 240 1100 0 0 {name=p94 lab=pb}
 C {devices/lab_pin.sym} 280 1130 0 0 {name=p95 lab=vg}
 C {devices/lab_pin.sym} 280 1100 0 0 {name=p96 lab=VDD}
-T {seven units of pb, 2.3 pair currents: the follower pole at the leakiest point (fast, 100 c, vnw 1.2 v) against the drain of pfb} 300 1030 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1100 0 0 {name=PFB w=10u l=1u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {six units of pb, twice the pair current} 300 1030 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1100 0 0 {name=PFB w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 1070 0 0 {name=p97 lab=VDD}
 C {devices/lab_pin.sym} 500 1100 0 0 {name=p98 lab=ifl}
 C {devices/lab_pin.sym} 540 1130 0 0 {name=p99 lab=vg}
 C {devices/lab_pin.sym} 540 1100 0 0 {name=p100 lab=VDD}
-T {w/l 10, ten floor units, 5 x iref: near the target the reference sets the level shift, and a 2x well step moves it by about 3 mV, not 18; fingers of 1 um keep its drain small on vg} 560 1030 0 0 0.12 0.12 {}
+T {one unit of the floor} 560 1030 0 0 0.12 0.12 {}
 T {enable} 0 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=PEN w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=p101 lab=VDD}
@@ -295,12 +295,12 @@ C {devices/lab_pin.sym} -20 2600 0 0 {name=p188 lab=pb}
 C {devices/lab_pin.sym} 20 2630 0 0 {name=p189 lab=nx}
 C {devices/lab_pin.sym} 20 2600 0 0 {name=p190 lab=VDD}
 T {one unit of pb} 40 2530 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 2600 0 0 {name=PXB w=0.5u l=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2600 0 0 {name=PXB w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 2570 0 0 {name=p191 lab=VDD}
 C {devices/lab_pin.sym} 240 2600 0 0 {name=p192 lab=ifl}
 C {devices/lab_pin.sym} 280 2630 0 0 {name=p193 lab=nx}
 C {devices/lab_pin.sym} 280 2600 0 0 {name=p194 lab=VDD}
-T {w/l 0.1, iref/20 as in the second cut} 300 2530 0 0 0.12 0.12 {}
+T {one unit of the floor} 300 2530 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 2600 0 0 {name=NX w=5u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 2570 0 0 {name=p195 lab=nx}
 C {devices/lab_pin.sym} 500 2600 0 0 {name=p196 lab=nx}

@@ -172,9 +172,9 @@ The architecture was reviewed before design work by working concrete cases throu
    * - S1
      - The Miller capacitor runs from o to d2, and d2 follows the pair mirror's diode node d1, which moves about 23 mV for a 2x step of the pair current after first dipping; its charge comes back as an M1-M2 error. The follower's level shift also grew 17.7 mV through a step, because its bias followed the leakage leg. Monitored current 1.33x and 0.70x after a 2x well step, 66 and 86 us to 3%.
      - serious
-     - Planned: d1 held at a fixed voltage by a regulated pair mirror, internal biases from the reference near the target. Built: the follower's reference part (5 x IREF against 2.3 pair currents from the leakage leg), which cut the level-shift change to about 3 mV. Two forms of the regulated mirror were built in design runs and failed (an integrating amplifier oscillated, a diode-loaded one ran out of range); see "Well step settling" in the failure log.
+     - Planned: d1 held at a fixed voltage by a regulated pair mirror, internal biases from the reference near the target. Tried: the follower's reference part (5 x IREF against 2.3 pair currents from the leakage leg) cut the level-shift change to about 3 mV and the row from 86 to 61.8 us at typical, but cost start-up 58 us and was not kept. Three forms of the regulated mirror were built in design runs and failed (an integrating amplifier with an output capacitor oscillated, a diode-loaded one ran out of range, and one compensated from its output to d1 oscillated at 3.54 nA or, with a larger capacitor, swung the monitored current by about 90%); see "Well step settling" in the failure log.
      - ``wellstep`` block run and settle testbench, which print d1, d2, o - d2 and o and each flag's charge; decomposition with ideal holds in the failure log
-     - open: the level shift is fixed; d1 and d2 still travel about 45 mV through a step (settle testbench, typical)
+     - open: the follower's bias still follows the leakage leg, and d1 and d2 travel about 45 to 75 mV through a step (settle testbench)
    * - S2
      - A servo that is within 5% 10 us after the step still fails the row: FLAG_LO has 5.7% of overdrive after the down edge and FLAG_HI 8.8% after the up edge, and the 1.1 mV final change of vg (3.2%) tracked by a 16 us loop withholds about 1.3 fC.
      - serious
@@ -186,13 +186,13 @@ The architecture was reviewed before design work by working concrete cases throu
      - serious
      - M1 may get its own follower from o; the follower's reference current is capped near 0.15 uA at the supply row's target.
      - ``wellstep`` design runs with an ideal and a transistor follower of M1; supply row
-     - open: with the other paths ideal, an ideal kick-free M1 follower cut the charge from 11.0 and 3.9 to 1.5 and 1.7 fC (schematic core), but a transistor follower of M1 beside the present servo changed nothing (28.4 against 29.4 fC), so the core was not split; the follower's reference part is 5 x IREF
+     - open: with the other paths ideal, an ideal kick-free M1 follower cut the charge from 11.0 and 3.9 to 1.5 and 1.7 fC (schematic core), but a transistor follower of M1 beside the present servo changed nothing (28.4 against 29.4 fC), so the core was not split
    * - S4
      - At 0.75 nA a simply matched pair mirror is too slow: about 140 um2 a device for the 2.5% share gives a 25 us pole at d1, and the present 2 x 37.5 um2 gives 4.8% and about a 7 us pole.
      - serious
      - Regulated pair mirror with ND1 and ND2 of about 40 um by 3.5 um, the common gate driven by an amplifier from a reference-set current, its own phase margin at the least and most leaky points.
      - 30-seed M1-to-M2 run and the regulating loop's margin in the stability testbench, once the mirror exists
-     - open: not built into the servo; the two forms tried are in the failure log, and the estimate there is about 40 pair currents to drive the common gate at a 55 fF Miller capacitor
+     - open: not built into the servo; the three forms tried are in the failure log, and the estimate there is about 40 pair currents to drive the common gate at a 55 fF Miller capacitor
    * - S5
      - A symmetric comparison on diode loads turns the amplifier's offset into servo error (about 12%), eats the slow-corner magnification margin and has no phase margin at about 3 pA.
      - serious

@@ -48,7 +48,7 @@ The mean apparent hysteresis of the trip ramps was 13.8 to 16.2% in the run of 1
 
 The drawn core passes its own sign-off (`signoff/lkm_core.toml`): no DRC error, an LVS match, the monitor against M1 within 0.998 to 1.003 at every corner on the extracted netlist, and the centroids of M1 and M2 within 0.05 um of each other. The replica drain at 0 V instead of `vdr` gives a magnification of 0.50 to 0.67 at the typical corner (magnification testbench, `ratio_drain_zero`, reported and not judged). The supply current with the 1x comparator resting at its threshold is 0.17 uA at an 8.4 nA target (`idd_rest_ua`).
 
-The settle row is limited by the servo. After a 2x well step the flags change within 5 us (up) and 10 us (down), but the servo's response to the step moves `vg` by up to 20 mV about 30 us later, and FLAG_HI (up) or FLAG_LO (down) changes back for about 40 us. The attempts to shorten it are recorded in `doc/failures.rst` under "Well step settling".
+The settle row is limited by the servo. At typical, FLAG_HI rises 4.2 us after the up edge, falls back at 30.9 us and rises again at 62.5 us, and FLAG_LO falls 8.2 us after the down edge, rises at 37.8 us and falls again at 86.0 us (settle testbench, extracted core). The settle and `wellstep` testbenches print each flag's charge of servo error after each edge (`lkmon.servo_charge`, against a budget of 0.3 fC) and the travel of d1, d2, o - d2 and o, which the table below names. The decomposition of the response with ideal holds, three forms of a regulated pair mirror that failed in design runs, and a follower biased from the reference, which took the row to 61.8 us at typical but cost start-up 58 us and was not kept, are recorded in `doc/failures.rst` under "Well step settling".
 
 ## Behavioural model
 
