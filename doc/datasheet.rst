@@ -1,7 +1,7 @@
 hydrant-watch leakage monitor
 =============================
 
-Datasheet and reference manual of the second cut. Every figure names its source and the run that made it. *Extraction* means the whole circuit with the drawn core extracted by Magic and the servo, mirrors and comparators simulated from their schematics; *schematic* means schematic netlists only; *model* means the Verilog-A model ``model/lkmon.va``. The *sign-off run of 1fa16a4* is ``.ci/run`` on a clean clone of revision 1fa16a4 with the kit's corner and mismatch models (IHP SG13G2). *make trim*, *make sweep* and *make area* are make targets run outside CI, at the revision that each figure names; revision 1914675 changes no circuit and no testbench of 1fa16a4.
+Datasheet and reference manual of the second cut. Every figure names its source and the run that made it. *Extraction* means the whole circuit with the drawn core extracted by Magic and the servo, mirrors and comparators simulated from their schematics; *schematic* means schematic netlists only; *model* means the Verilog-A model ``model/lkmon.va``. The *sign-off run of e0d2d90* is ``.ci/run`` on a clean clone of revision e0d2d90 with the kit's corner and mismatch models (IHP SG13G2), and the electrical table is read from it; the *sign-off run of 1fa16a4* is the same on revision 1fa16a4, with the comparator's earlier Schmitt stage, and the figures that still name it were not read again. *make trim*, *make sweep* and *make area* are make targets run outside CI, at the revision that each figure names; revision 1914675 changes no circuit and no testbench of 1fa16a4.
 
 Description
 -----------
@@ -177,7 +177,7 @@ Minimum, typical and maximum of each figure. The typical value is at the typical
      - 1.293
      -
      - fast 100 C 1.2 V; slow 0 C 1.8 V
-     - extraction, sign-off run of 1fa16a4
+     - extraction, sign-off run of e0d2d90
    * - Magnification, replica drain at 0 V
      - as above, IREF 5 nA; not a row of the specification
      - 0.496
@@ -185,7 +185,7 @@ Minimum, typical and maximum of each figure. The typical value is at the typical
      - 0.678
      -
      - fast; fast
-     - extraction, sign-off run of 1fa16a4
+     - extraction, sign-off run of e0d2d90
    * - Slope of log monitored against log replica
      - 5 nA to 5 uA monitored, 0 to 100 C, VNW 1.2 to 1.8 V
      - 0.989
@@ -193,7 +193,7 @@ Minimum, typical and maximum of each figure. The typical value is at the typical
      - 1.011
      -
      - slow; slow
-     - extraction, sign-off run of 1fa16a4
+     - extraction, sign-off run of e0d2d90
    * - Top of the monitored current
      - fast corner, 100 C, VNW 1.2 V
      -
@@ -201,7 +201,7 @@ Minimum, typical and maximum of each figure. The typical value is at the typical
      - 9878
      - nA
      - fast
-     - extraction, sign-off run of 1fa16a4
+     - extraction, sign-off run of e0d2d90
    * - 1.3x, 1x and 0.75x trip against the programmed leakage
      - mean and 3 sigma of 30 mismatch samples
      - -22.7
@@ -209,7 +209,7 @@ Minimum, typical and maximum of each figure. The typical value is at the typical
      - +28.4
      - %
      - typical
-     - extraction, sign-off run of 913a934
+     - extraction, sign-off run of e0d2d90
    * - 1.3x and 0.75x trips over the 1x trip, against 1.3 and 0.75
      - as above, 30 samples
      - -5.0
@@ -217,23 +217,23 @@ Minimum, typical and maximum of each figure. The typical value is at the typical
      - +5.5
      - %
      - typical
-     - extraction, sign-off run of 913a934
+     - extraction, sign-off run of e0d2d90
    * - Apparent hysteresis on the trip ramp
      - 0.375x to 2.21x of the target in 150 us
-     - 8.6
+     - 7.6
      -
-     - 21.7
+     - 21.6
      - %
      - typical
-     - extraction, sign-off run of 1fa16a4
+     - extraction, sign-off run of e0d2d90
    * - Flags settled after a 2x leakage step
      - through a 5 nA target, up and down
      - 21.6
-     - 86.1
-     - 94.1
+     - 86.0
+     - 94.2
      - us
      - fast; slow
-     - extraction, sign-off run of 1fa16a4
+     - extraction, sign-off run of e0d2d90
    * - Supply current
      - 150 nA target, VNW 1.2 to 1.8 V
      - 1.74
@@ -241,15 +241,15 @@ Minimum, typical and maximum of each figure. The typical value is at the typical
      - 2.23
      - uA
      - typical
-     - extraction, sign-off run of 1fa16a4
+     - extraction, sign-off run of e0d2d90
    * - Supply current, 1x comparator at its threshold
      - target near 8.4 nA
      -
-     - 0.173
+     - 0.232
      -
      - uA
      - typical
-     - extraction, sign-off run of 1fa16a4
+     - extraction, sign-off run of e0d2d90
    * - Phase margin of the servo
      - 0 and 100 C, VNW 1.2 and 1.8 V, IREF 5 nA and 5 uA; typ is the worst at typical
      - 47.2
@@ -257,7 +257,7 @@ Minimum, typical and maximum of each figure. The typical value is at the typical
      - 89.3
      - deg
      - fast 100 C 1.2 V; slow 100 C 1.8 V
-     - extraction, sign-off run of 1fa16a4
+     - extraction, sign-off run of e0d2d90
    * - Start-up from enable to valid flags and a settled servo
      - 0.55x and 1.8x of a 5 nA target
      - 86.0
@@ -265,15 +265,15 @@ Minimum, typical and maximum of each figure. The typical value is at the typical
      - 319.1
      - us
      - fast; typical
-     - extraction, sign-off run of 1fa16a4
+     - extraction, sign-off run of e0d2d90
    * - Flags valid after a supply ramp with EN tied high
      - 0.55x and 1.8x of a 5 nA target
      - 145.7
-     - 589.4
-     - 607.9
+     - 589.2
+     - 607.8
      - us
      - fast; slow
-     - extraction, sign-off run of 1fa16a4
+     - extraction, sign-off run of e0d2d90
    * - Wrong flag states over a leakage ramp
      - outside +-35% of each trip
      - 0
@@ -281,15 +281,15 @@ Minimum, typical and maximum of each figure. The typical value is at the typical
      - 0
      -
      - every corner
-     - extraction, sign-off run of 1fa16a4
+     - extraction, sign-off run of e0d2d90
    * - Model's 1x trip against the transistors'
      - one 1x trip at each corner's target
-     - -0.16
-     - -0.16
-     - +0.19
+     - -0.26
+     - -0.26
+     - +0.28
      - %
      - typical; slow
-     - model and extraction, sign-off run of 1fa16a4
+     - model and extraction, sign-off run of e0d2d90
    * - Trim gain per code step
      - against code 011, design 1/12 = 0.0833
      - 0.0833
@@ -297,7 +297,7 @@ Minimum, typical and maximum of each figure. The typical value is at the typical
      - 0.0859
      -
      - typical; slow
-     - schematic (sense chain), sign-off run of 1fa16a4
+     - schematic (sense chain), sign-off run of e0d2d90
 
 Trim
 ----
@@ -444,20 +444,20 @@ The testbench then runs the whole circuit on transistors through one 1x trip at 
      - 58 C, 1.252 V
      - 100 C, 1.469 V
    * - Transistors' 1x trip (nA, extraction)
-     - 9.281
-     - 5.036
+     - 9.280
+     - 5.031
      - 3061.6
    * - Rising against falling trip on the ramp (%)
-     - +2.3
+     - +2.2
      - +4.5
      - +0.1
    * - Model's 1x trip (nA, model)
-     - 9.265
+     - 9.256
      - 5.045
      - 3064.6
    * - ``trip_error_pct`` (limit -10 to 10)
-     - -0.16
-     - +0.19
+     - -0.26
+     - +0.28
      - +0.10
    * - Model's magnification at the corner's own point
      - 0.997 (27 C, 1.5 V)
@@ -472,15 +472,15 @@ The testbench then runs the whole circuit on transistors through one 1x trip at 
      - 6
      - 15
    * - Trip offsets at 50 C, 158 nA: 1.3x, 1x, 0.75x (%)
-     - -0.11, -0.19, +0.21
-     - +0.28, +0.84, +0.05
-     - -0.28, -0.29, -0.43
+     - +1.37, -0.11, +0.18
+     - +0.28, +0.84, +1.57
+     - -0.28, -0.29, -0.39
    * - Worst misfit of the offsets (%)
-     - 0.33
+     - 9.03
      - 0.80
      - 0.31
 
-Source: model testbench in the sign-off run of 1fa16a4 (block runs with the extracted core, the whole circuit with the extracted core, the compiled model). At the slow corner only 75 and 100 C have references that the corner monitors, so its offsets extrapolate to lower temperatures. The project row ``model_centre`` holds the typical corner's own magnification within 0.95 to 1.05 of the 10:1 pair's design value; a planted fault that draws the pair 9:1 moves it to 0.896 and fails that row.
+Source: model testbench in the sign-off run of e0d2d90 (the comparator with the switched pull-down alone; at typical the worst of the 15 sense-chain points lies 9.0% off the fitted offsets, against 0.33% in the run of 1fa16a4 with the earlier comparator, and the 1x trip still agrees within 0.26%) (block runs with the extracted core, the whole circuit with the extracted core, the compiled model). At the slow corner only 75 and 100 C have references that the corner monitors, so its offsets extrapolate to lower temperatures. The project row ``model_centre`` holds the typical corner's own magnification within 0.95 to 1.05 of the 10:1 pair's design value; a planted fault that draws the pair 9:1 moves it to 0.896 and fails that row.
 
 ``make sweep`` fits the model at each corner and runs it over the whole grid, 0 to 100 C in 5 C and VNW 1.2 to 1.8 V in 50 mV (273 points a corner), into ``build/sweep/model_grid.csv``: the magnification and each flag's trip leakage at IREF 158 nA. Over the grid the model's magnification is 0.992 to 1.018 at typical, 0.994 to 1.100 at slow and 0.992 to 1.005 at fast (model, make sweep with the cards fitted in the sign-off run of 1fa16a4). The plot shows the grid at VNW 1.2, 1.5 and 1.8 V as lines and the whole circuit's sign-off points, at IREF 5 nA and 5 uA, as circles; the grey band is the stretch row's 0.85 to 1.15.
 
@@ -552,4 +552,4 @@ Source: make area at 1914675 (``benches/area.py``). The core is drawn; the other
 Limits not met
 --------------
 
-The list of open items is ``signoff/pending``, which CI prints. At the sign-off run of 1fa16a4 it holds: the trip and ratio rows, which have no value because mismatch sample 14 stops with a too-small time step at the reference pin 486 us into its ramp (the other 29 samples give -20.0 to +24.1% for the trips and -5.1 to +5.6% for the ratios, within their limits); the settle row (94.1 us at slow against 20 us); a tool item of the core's extraction (the diffusion area of devices whose source and drain share a net); and two crossing cases outside the span of the fast corner at 100 C. The stretch rows are printed and gate nothing: the magnification is 1.29 at slow, 0 C, VNW 1.8 V against 0.85 to 1.15, and the flags are valid 146 to 608 us after a supply ramp against 50 us; what limits each is recorded in ``doc/failures.rst``.
+The list of open items is ``signoff/pending``, which CI prints. At the sign-off run of e0d2d90 it holds: the settle row (86.0 us at typical, 94.2 us at slow and 21.6 us at fast against 20 us; the servo's error takes 45 to 59 fC from the rising flags after the up edge and 20 to 27 fC from the falling flags after the down edge, against a budget of 0.3 fC, and d1 travels 44 to 76 mV; three forms of a regulated pair mirror failed in design runs, see "Well step settling" in ``doc/failures.rst``); a tool item of the core's extraction (the diffusion area of devices whose source and drain share a net); and two crossing cases outside the span of the fast corner at 100 C. The stretch rows are printed and gate nothing: the magnification is 1.29 at slow, 0 C, VNW 1.8 V against 0.85 to 1.15, and the flags are valid 146 to 608 us after a supply ramp against 50 us; what limits each is recorded in ``doc/failures.rst``.

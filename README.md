@@ -26,7 +26,7 @@ The design is a second cut at transistor level. The magnifier core is drawn in M
 
 ## Results
 
-The table summarises the sign-off run of `.ci/run` on a clean clone of revision 913a934, with the extracted core, the other blocks' schematics and the kit's corner and mismatch models. Its verdict was SIGNOFF OPEN for `signoff/lkmon.toml` (every failing item is on the list of open items in `signoff/pending`) and SIGNOFF PASS for the drawn core. Rows whose figures did not change since the run of 1fa16a4 keep their wording; the trip, ratio, settle and model rows are read from the run of 913a934. The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical and maximum, and agrees with this table.
+The table summarises the sign-off run of `.ci/run` on a clean clone of revision e0d2d90, with the extracted core, the other blocks' schematics and the kit's corner and mismatch models. Its verdict was SIGNOFF OPEN for `signoff/lkmon.toml` (every failing item is on the list of open items in `signoff/pending`) and SIGNOFF PASS for the drawn core. Every figure of the table was read from that run; its circuits are those of 913a934, and its figures agree with that run's. The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical and maximum, and agrees with this table.
 
 | Row | Limit | Value | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -44,11 +44,11 @@ The table summarises the sign-off run of `.ci/run` on a clean clone of revision 
 | Model's 1x trip against the transistors' | -10 to 10% | -0.26 to +0.28% over the three corners, +0.28% at slow | every corner | model and extraction (core) | met |
 | Model's magnification at 27 C, VNW 1.5 V (project row) | 0.95 to 1.05 | 0.997 | typical | model fitted on extraction (core) | met |
 
-The mean apparent hysteresis of the trip ramps was 13.8 to 16.2% in the run of 1fa16a4 (7.6 to 21.5% over the samples in a design run of the trip testbench with this comparator and a second reset device on sf, since removed), which the trip error takes out as the mean of the rising and falling trips. The stretch rows are printed and gate nothing: the magnification is outside 0.85 to 1.15 at slow, 0 C, VNW 1.8 V (1.29), and the flags are valid 146 to 608 us after enable on a supply ramp against 50 us. What limits each, and the changes that were tried, are recorded in `doc/failures.rst` under "Magnification at slow, 0 C, VNW 1.8 V (stretch row)" and "Flags valid after a supply ramp (stretch row)". The drawn core measures 1454 um2; with the other blocks estimated from their devices (`make area`), the monitor takes about 0.116 mm2, most of it the mirror's reference side (see the datasheet's area table).
+The mean apparent hysteresis of the trip ramps was 13.5, 14.7 and 15.8% for FLAG_HI, FLAG_NOM and FLAG_LO in the run of e0d2d90 (7.6 to 21.6% over the samples), which the trip error takes out as the mean of the rising and falling trips. The stretch rows are printed and gate nothing: the magnification is outside 0.85 to 1.15 at slow, 0 C, VNW 1.8 V (1.29), and the flags are valid 146 to 608 us after enable on a supply ramp against 50 us. What limits each, and the changes that were tried, are recorded in `doc/failures.rst` under "Magnification at slow, 0 C, VNW 1.8 V (stretch row)" and "Flags valid after a supply ramp (stretch row)". The drawn core measures 1454 um2; with the other blocks estimated from their devices (`make area`), the monitor takes about 0.116 mm2, most of it the mirror's reference side (see the datasheet's area table).
 
-The drawn core passes its own sign-off (`signoff/lkm_core.toml`): no DRC error, an LVS match, the monitor against M1 within 0.998 to 1.003 at every corner on the extracted netlist, and the centroids of M1 and M2 within 0.05 um of each other. The replica drain at 0 V instead of `vdr` gives a magnification of 0.50 to 0.67 at the typical corner (magnification testbench, `ratio_drain_zero`, reported and not judged). The supply current with the 1x comparator resting at its threshold is 0.17 uA at an 8.4 nA target (`idd_rest_ua`).
+The drawn core passes its own sign-off (`signoff/lkm_core.toml`): no DRC error, an LVS match, the monitor against M1 within 0.998 to 1.003 at every corner on the extracted netlist, and the centroids of M1 and M2 within 0.05 um of each other. The replica drain at 0 V instead of `vdr` gives a magnification of 0.50 to 0.67 at the typical corner (magnification testbench, `ratio_drain_zero`, reported and not judged). The supply current with the 1x comparator resting at its threshold is 0.23 uA at an 8.4 nA target (`idd_rest_ua`, run of e0d2d90).
 
-The settle row is limited by the servo. At typical, FLAG_HI rises 4.2 us after the up edge, falls back at 30.9 us and rises again at 62.5 us, and FLAG_LO falls 8.2 us after the down edge, rises at 37.8 us and falls again at 86.0 us (settle testbench, extracted core). The settle and `wellstep` testbenches print each flag's charge of servo error after each edge (`lkmon.servo_charge`, against a budget of 0.3 fC) and the travel of d1, d2, o - d2 and o, which the table below names. The decomposition of the response with ideal holds, three forms of a regulated pair mirror that failed in design runs, and a follower biased from the reference, which took the row to 61.8 us at typical but cost start-up 58 us and was not kept, are recorded in `doc/failures.rst` under "Well step settling".
+The settle row is limited by the servo. At typical, FLAG_HI rises 4.2 us after the up edge, falls back at 30.9 us and rises again at 62.5 us, and FLAG_LO falls 8.2 us after the down edge, rises at 37.8 us and falls again at 86.0 us (settle testbench, extracted core). The settle and `wellstep` testbenches print each flag's charge of servo error after each edge (`lkmon.servo_charge`) and the travel of d1, d2, o - d2 and o: in the run of e0d2d90 the servo's error takes 45 to 59 fC from the rising flags after the up edge and 20 to 27 fC from the falling flags after the down edge, against a budget of 0.3 fC, d1 travels 44 to 76 mV and o 30 to 52 mV, while `vg` ends 0.4 to 1.8 mV from where it started. The decomposition of the response with ideal holds, three forms of a regulated pair mirror that failed in design runs, and a follower biased from the reference, which took the row to 61.8 us at typical but cost start-up 58 us and was not kept, are recorded in `doc/failures.rst` under "Well step settling".
 
 ## Behavioural model
 
@@ -124,9 +124,9 @@ Each comparator makes its stage bias from a current of IREF that the mirror sink
 
 ## Building and testbenches
 
-The leaf cells are xschem schematics in `cells/`, netlisted by `make` with the kit's xschemrc into `build/`. The testbenches are plain ngspice decks in `benches/`, and the measurement code is the Python package `lkmon` with its pytest cases in `tests/`. Testbenches that place a target share `benches/target.inc`, which finds the temperature and the VNW range from the replica alone with the IP disabled. Every transient starts from the disabled state (EN rises from 2 to 3 us), and ramps and steps start 400 us later, once the servo has started. Transients in which a comparator switches are held to 50 ns steps. The pins are fed without series resistance and the transients run at reltol 1e-4, because ngspice stopped with a too-small time step at a node fed through a resistor (see "Transients stopped at a latch flip" in `doc/failures.rst`). The reference line has the architecture's 100 fF; the 20 pF that it had before stood in for a comparator whose latch flips stopped ngspice ("Reference node at a latch flip").
+The leaf cells are xschem schematics in `cells/`, netlisted by `make` with the kit's xschemrc into `build/`. The testbenches are plain ngspice decks in `benches/`, and the measurement code is the Python package `lkmon` with its pytest cases in `tests/`. Testbenches that place a target share `benches/target.inc`, which finds the temperature and the VNW range from the replica alone with the IP disabled. Every transient starts from the disabled state (EN rises from 2 to 3 us), and ramps and steps start 400 us later, once the servo has started; that hold is set once in `benches/hold.inc`, which the trip, settle, function and model decks, the `wellstep` block run, `benches/post.py` and `benches/model.py` read. Transients in which a comparator switches are held to 50 ns steps. The pins are fed without series resistance and the transients run at reltol 1e-4, because ngspice stopped with a too-small time step at a node fed through a resistor (see "Transients stopped at a latch flip" in `doc/failures.rst`). The reference line has the architecture's 100 fF; the 20 pF that it had before stood in for a comparator whose latch flips stopped ngspice ("Reference node at a latch flip").
 
-Each run is one single-threaded ngspice process, so its wall time is its CPU time; the model testbench runs its whole-circuit trip beside its block runs, two processes at a time. In the sign-off run of 1fa16a4 the sign-off of `signoff/lkmon.toml` took 22.5 minutes for its rows and 3.2 minutes for its faults on 8 cores, while two to four other simulations shared the machine, and `.ci/run` took 25.9 minutes in all. On a clean clone of 913a934, `.ci/run` took 23.8 minutes of wall time and 166 CPU minutes on 8 cores with no other simulation on the machine, and its figures are those of the table above; in that run the operating points of the settle, function, start-up and ramp testbenches needed ngspice's transient fallback at one or more runs (noted by the sign-off, rows met). Per testbench, in the run of 1fa16a4 (from the run folders' file times, with eight runs sharing the cores):
+Each run is one single-threaded ngspice process, so its wall time is its CPU time; the model testbench runs its whole-circuit trip beside its block runs, two processes at a time. In the sign-off run of 1fa16a4 the sign-off of `signoff/lkmon.toml` took 22.5 minutes for its rows and 3.2 minutes for its faults on 8 cores, while two to four other simulations shared the machine, and `.ci/run` took 25.9 minutes in all. On a clean clone of 913a934, `.ci/run` took 23.8 minutes of wall time and 166 CPU minutes on 8 cores with no other simulation on the machine. On a clean clone of e0d2d90, whose figures are those of the table above, it took 27.9 minutes of wall time and 194 CPU minutes on 8 cores with no other simulation on the machine, and the operating points of the function, start-up and ramp testbenches needed ngspice's transient fallback at one or more runs (noted by the sign-off, rows met). Per testbench, in the run of 1fa16a4 (from the run folders' file times, with eight runs sharing the cores):
 
 | Testbench | Runs | Total (min) | Longest run (s) |
 |---|---|---|---|
