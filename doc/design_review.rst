@@ -180,13 +180,13 @@ The architecture was reviewed before design work by working concrete cases throu
      - serious
      - Budget per flag and edge: the servo's error against the overdrive at most 0.3 fC, loop time constant at most 2.6 us at the settle point, integrator travel at most the final change of vg plus 0.3 mV.
      - settle testbench and ``wellstep`` block run print each flag's charge (``lkmon.servo_charge``) and the travel of o against the change of vg
-     - open: the charge is tens of femtocoulombs; with the present amplifier and an ideal pair mirror, a Miller capacitor of 96 fF left the down edge outside 3% after 200 us and one of 54 fF swung the monitored current by -88 to +218% (``wellstep`` design runs), so the amplifier limits the loop before the mirror does
+     - open: the charge is tens of femtocoulombs; with the present amplifier, the follower's reference part and an ideal pair mirror, a Miller capacitor of 96 fF left the down edge outside 3% after 200 us and one of 54 fF swung the monitored current by -88 to +218% (``wellstep`` design runs), so the amplifier limits the loop before the mirror does
    * - S3
      - The gate-to-well kick of vg (-29 mV) reaches M1 but not M2, about 2 fC of false M1 charge; a follower at a fixed ratio of IREF strong enough to hold vg alone would cost about 28 x IREF.
      - serious
      - M1 may get its own follower from o; the follower's reference current is capped near 0.15 uA at the supply row's target.
      - ``wellstep`` design runs with an ideal and a transistor follower of M1; supply row
-     - open: with the other paths ideal, an ideal kick-free M1 follower cut the charge from 11.0 and 3.9 to 1.5 and 1.7 fC (schematic core), but a transistor follower of M1 beside the present servo changed nothing (28.4 against 29.4 fC), so the core was not split
+     - open: with the other paths ideal, an ideal kick-free M1 follower cut the charge from 11.0 and 3.9 to 1.5 and 1.7 fC (schematic core), but a transistor follower of M1 beside the servo with the follower's reference part changed nothing (28.4 against 29.4 fC, extracted core), so the core was not split
    * - S4
      - At 0.75 nA a simply matched pair mirror is too slow: about 140 um2 a device for the 2.5% share gives a 25 us pole at d1, and the present 2 x 37.5 um2 gives 4.8% and about a 7 us pole.
      - serious

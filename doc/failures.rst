@@ -161,7 +161,7 @@ Well step settling
         - 98.4, 121.8
         - 20.8, 14.3
 
-   With vg held the monitored current is within 3% after 6.4 and 6.8 us, which is the sense chain; everything beyond that is the servo. The follower's leakage-following bias is the largest single path (half the charge of the up edge), and the ideal mirror removes the travel of d2 but not the travel of o. With the schematic core in place of the extraction, the same three paths held ideal gave 11.0 and 3.9 fC (o travelling 5.0 and 2.5 mV), and adding an ideal follower of M1 alone, free of the gate-to-well kick (M1's gate at o plus a fixed level shift, with the biases held), gave 1.5 and 1.7 fC and 6.2 and 5.3 us to 3%, the floor set by the sense chain. The remainder with the extraction comes from the extracted vd1, whose diffusion the extraction counts twice (see the open item ``core_extraction``): 76 fF more than vd2 facing the well, 12.8 fC of false M1 charge at a 0.169 V step. With the kit's recomputation of the areas suppressed in the extracted netlist (as = 0 set to 1e-40), the unmodified circuit gave 65.5 and 49.2 fC, close to the schematic core's 69.0 and 60.6 fC.
+   With vg held the monitored current is within 3% after 6.4 and 6.8 us, which is the sense chain; everything beyond that is the servo. The follower's leakage-following bias is the largest single path (half the charge of the up edge), and the ideal mirror holds d2 within 2 mV after the up edge (19 mV after the down edge) but leaves the travel of o. With the schematic core in place of the extraction, the same three paths held ideal gave 11.0 and 3.9 fC (o travelling 5.0 and 2.5 mV), and adding an ideal follower of M1 alone, free of the gate-to-well kick (M1's gate at o plus a fixed level shift, with the biases held), gave 1.5 and 1.7 fC and 6.2 and 5.3 us to 3%, the floor set by the sense chain. The extraction's larger remainder goes with its vd1, whose diffusion the extraction counts twice (see the open item ``core_extraction``): 76 fF more than vd2 facing the well, 12.8 fC of false M1 charge at a 0.169 V step. With the kit's recomputation of the areas suppressed in the extracted netlist (as = 0 set to 1e-40), the unmodified circuit gave 65.5 and 49.2 fC, close to the schematic core's 69.0 and 60.6 fC and above the 56.5 and 31.5 fC of the extraction as it is, so the doubled diffusion does not explain the unmodified circuit's error.
 
    Tried and not kept: the follower's reference part. The mirror's floor tap sank IREF/2 (instead of IREF/20), and the follower took ten units of it, 5 x IREF, beside seven units of the leakage leg (2.3 pair currents), with the amplifier's tail floor and the vcas amplifier's floor kept at IREF/10 and IREF/20. A 2x step then moved the follower's level shift by about 3 mV instead of 18: the ``wellstep`` run at typical gave 29.3 and 6.9 fC and 49.4 and 61.2 us to 3% (d1 travelling 47 and 73 mV), and the settle row 61.8 us at typical, 52.7 us at slow and 16.3 us at fast (clean-clone CI of a84b0bb, extracted core; 86.0, 94.2 and 21.6 us without it). In the same run the magnification stayed within 0.990 to 1.283, the phase margin was 48.0 deg, the supply 2.52 to 3.01 uA and the trip -23.2 to +25.5%, but start-up took 361 us at typical and 377 us at slow against 319 and 311 us. Traced at typical at 0.55x of the target: after enable the servo output o slews down at the pair's current through the 0.34 pF Miller capacitor, about 1.7 mV/us, and the follower's larger level shift puts its final value 77 mV lower (0.883 V against 0.960 V), which costs about 45 us (design runs of the start-up testbench from both sign-off runs). With the reference part at 2 and 3 x IREF start-up took 348 to 356 and 353 to 365 us (settle 67.2 and 64.5 us at typical), with it removed and seven leakage units 315 to 323 us, and a larger amplifier tail floor (IREF/2 or IREF) made start-up no faster (design runs). On the way, the follower's reference copy was first 40 um wide, and its drain on vg cost the phase margin 0.6 deg at fast, 100 C, VNW 1.2 V (46.5 deg); shorter copies (0.25 and 0.5 um) left the magnification testbench at slow, 0 C, VNW 1.5 V in a second, unsettled state (0.15 and 0.19); with the floor diode at w/l 1 and a 10 um by 1 um copy, six leakage units gave 47.1 deg, seven in seven fingers lost the magnification operating point at slow, 0 C, VNW 1.2 V, and seven in four fingers gave 48.0 deg and 1.283. Because the specification's start-up row was met at 319 us and this change cost it 58 us, the servo keeps the second cut's follower bias; a start-up that presets o near its final value, or a Miller integrator that slews faster than the pair current allows, would be needed first.
 
