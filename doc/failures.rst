@@ -165,7 +165,7 @@ Well step settling
 
    Tried and not kept: the follower's reference part. The mirror's floor tap sank IREF/2 (instead of IREF/20), and the follower took ten units of it, 5 x IREF, beside seven units of the leakage leg (2.3 pair currents), with the amplifier's tail floor and the vcas amplifier's floor kept at IREF/10 and IREF/20. A 2x step then moved the follower's level shift by about 3 mV instead of 18: the ``wellstep`` run at typical gave 29.3 and 6.9 fC and 49.4 and 61.2 us to 3% (d1 travelling 47 and 73 mV), and the settle row 61.8 us at typical, 52.7 us at slow and 16.3 us at fast (clean-clone CI of a84b0bb, extracted core; 86.0, 94.2 and 21.6 us without it). In the same run the magnification stayed within 0.990 to 1.283, the phase margin was 48.0 deg, the supply 2.52 to 3.01 uA and the trip -23.2 to +25.5%, but start-up took 361 us at typical and 377 us at slow against 319 and 311 us. Traced at typical at 0.55x of the target: after enable the servo output o slews down at the pair's current through the 0.34 pF Miller capacitor, about 1.7 mV/us, and the follower's larger level shift puts its final value 77 mV lower (0.883 V against 0.960 V), which costs about 45 us (design runs of the start-up testbench from both sign-off runs). With the reference part at 2 and 3 x IREF start-up took 348 to 356 and 353 to 365 us (settle 67.2 and 64.5 us at typical), with it removed and seven leakage units 315 to 323 us, and a larger amplifier tail floor (IREF/2 or IREF) made start-up no faster (design runs). On the way, the follower's reference copy was first 40 um wide, and its drain on vg cost the phase margin 0.6 deg at fast, 100 C, VNW 1.2 V (46.5 deg); shorter copies (0.25 and 0.5 um) left the magnification testbench at slow, 0 C, VNW 1.5 V in a second, unsettled state (0.15 and 0.19); with the floor diode at w/l 1 and a 10 um by 1 um copy, six leakage units gave 47.1 deg, seven in seven fingers lost the magnification operating point at slow, 0 C, VNW 1.2 V, and seven in four fingers gave 48.0 deg and 1.283. Because the specification's start-up row was met at 319 us and this change cost it 58 us, the servo keeps the second cut's follower bias; a start-up that presets o near its final value, or a Miller integrator that slews faster than the pair current allows, would be needed first.
 
-   Two forms of the regulated pair mirror were built in design runs of the ``wellstep`` testbench at typical (ND1 and ND2 thick-oxide, 40 um by 3.5 um, on a common gate gn; a thick-oxide PMOS pair compares d1 with the divider's 2/12 tap and a low-voltage NMOS follower, biased from the reference and the leakage leg, drives gn; Miller capacitor 0.34 pF as before). They count as attempts 1 and 2 for the settle row; attempt 3 follows. Attempt 1, a current-mirror load with 96 fF on its output: the loop has two integrators, the amplifier output and d1, and it oscillated from the start (d1 0.0 to 0.49 V, vg at VDD for tens of microseconds). Attempt 2, diode loads: the gain is about one and the diode's voltage sits a follower's gate voltage short of what ND1 needs, so d1 rose to 0.9 to 1.0 V and the servo lost its operating range before the step. Attempt 3 kept the current-mirror load and moved the compensation to a capacitor from the amplifier's output to d1, across the inverting path through the follower and ND1, so that d1 is held by a Miller integrator like d2, with the amplifier's tail at half a pair current (below gm(ND1), to keep the right-half-plane zero at gm(ND1)/C above the loop's crossover) and the follower at 5 x IREF plus 10 pair currents. With 40 fF the loop settled at 7.07 nA (d1 at 0.20 V) but oscillated at 3.54 nA with a period of about 100 us (d1 0.08 to 0.36 V); with 20 fF it oscillated at both levels; with 80 fF it no longer oscillated but the monitored current swung -82 to +91% after the up edge and -70 to +98% after the down edge, and was within 3% only after 110 and 150 us (vg 23 mV off its final value 200 us after the up edge). What the form needs, worked out from these runs: the loop that holds d1 must be faster than the servo by about two, and its second pole, the common gate of about 0.55 pF, faster again, so the gate's driver needs about (0.55 pF / Cc) x 4 times the pair current, about 40 pair currents at the 55 fF of the settle budget, at every leakage where the loop runs, and the amplifier needs a compensation that keeps one integrator across six decades of pair current. An ideal hold of the amplifier's d1 input from 5 us before the step (d2 then held still, d1 free) was worse (115.6 and 48.9 fC), because ND2 then copied at a different drain voltage (about 0.5% per 10 mV with L = 0.5 um). None of these was kept, and the row stays open.
+   Two forms of the regulated pair mirror were built in design runs of the ``wellstep`` testbench at typical (ND1 and ND2 thick-oxide, 40 um by 3.5 um, on a common gate gn; a thick-oxide PMOS pair compares d1 with the divider's 2/12 tap and a low-voltage NMOS follower, biased from the reference and the leakage leg, drives gn; Miller capacitor 0.34 pF as before). They count as attempts 1 and 2 for the settle row; attempt 3 follows. Attempt 1, a current-mirror load with 96 fF on its output: the loop has two integrators, the amplifier output and d1, and it oscillated from the start (d1 0.0 to 0.49 V, vg at VDD for tens of microseconds). Attempt 2, diode loads: the gain is about one and the diode's voltage sits a follower's gate voltage short of what ND1 needs, so d1 rose to 0.9 to 1.0 V and the servo lost its operating range before the step. Attempt 3 kept the current-mirror load and moved the compensation to a capacitor from the amplifier's output to d1, across the inverting path through the follower and ND1, so that d1 is held by a Miller integrator like d2, with the amplifier's tail at half a pair current (below gm(ND1), to keep the right-half-plane zero at gm(ND1)/C above the loop's crossover) and the follower at 5 x IREF plus 10 pair currents. With 40 fF the loop settled at 7.07 nA (d1 at 0.20 V) but oscillated at 3.54 nA with a period of about 100 us (d1 0.08 to 0.36 V); with 20 fF it oscillated at both levels; with 80 fF it no longer oscillated but the monitored current swung -82 to +91% after the up edge and -70 to +98% after the down edge, and was within 3% only after 110 and 150 us (vg 23 mV off its final value 200 us after the up edge). What the form needs, worked out from these runs: the loop that holds d1 must be faster than the servo by about two, and its second pole, the common gate of about 0.55 pF, faster again, so the gate's driver needs about (0.55 pF / Cc) x 4 times the pair current, about 40 pair currents at the 55 fF of the settle budget, at every leakage where the loop runs, and the amplifier needs a compensation that keeps one integrator across six decades of pair current. An ideal hold of the amplifier's d1 input from 5 us before the step (d2 then held still, d1 free) was worse (115.6 and 48.9 fC), because ND2 then copied at a different drain voltage (about 0.5% per 10 mV with L = 0.5 um). A smaller Miller capacitor alone does not help with the present amplifier: with the follower's reference part and the ideal pair mirror, 96 fF left the down edge outside 3% after 200 us and 54 fF swung the monitored current by -88 to +218% (``wellstep`` design runs), so the amplifier's own poles limit the loop before the mirror does. None of these was kept, and the row stays open.
 
 Comparator clamp of thick-oxide devices
    A thick-oxide PMOS clamp stopped conducting at 5 nA by body effect, so the node rose 0.27 V and the rising and falling trips on a ramp were 7% apart. A thick-oxide NMOS source clamp needed two thresholds, above 1.08 V at slow, 0 C. The clamp is now a stack of three minimum low-voltage NMOS and a long low-voltage PMOS with its well at VDD, at most 16.5 pA at a 5 nA decision and 100 C.

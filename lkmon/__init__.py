@@ -230,12 +230,9 @@ def servo_charge(t, vg, copy, vdd, t_edge, t_end, rising):
     swing = vdd - final
     if swing <= 0:
         raise ValueError("vg is not below VDD")
-    inside = (t > t_edge) & (t < t_end)
-    times = numpy.concatenate(([t_edge], t[inside], [t_end]))
-    error = 10 ** ((final - numpy.interp(times, t, vg)) / swing) - 1
-    lost = numpy.interp(times, t, copy) * error / (1 + error) * (-1 if rising else 1)
-    lost = numpy.maximum(lost, 0)
-    return float(numpy.sum((lost[1:] + lost[:-1]) / 2 * numpy.diff(times)))
+    error = 10 ** ((final - vg) / swing) - 1
+    lost = numpy.maximum(copy * error / (1 + error) * (-1 if rising else 1), 0)
+    return mean_over(t, lost, t_edge, t_end) * (t_end - t_edge)
 
 
 def mean_over(t, y, t_start, t_stop):
